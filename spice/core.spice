@@ -1,0 +1,127 @@
+* ---------------------------------------------------------------------------
+* core.spice    current switch, switched tail, divider and sense replica
+* ---------------------------------------------------------------------------
+
+.subckt core OUT OUTB GP GN VH VGT SNS TGR VSS
+
+* ---------------------------------------------------------------- switch pair
+* 300 um at minimum length holds the overdrive near 0.12 V at 8 mA and
+* keeps node A as high as the ss, -20 C headroom chain allows.
+XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=300 l=0.15 nf=30
++      ad=43.5 as=47.9 pd=329 ps=362
+XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=300 l=0.15 nf=30
++      ad=43.5 as=47.9 pd=329 ps=362
+
+* ---------------------------------------------------------------- tail
+* Twenty units of 40 um at L = 0.25, 400 uA each. The low density keeps
+* Vdsat near 0.10 V at ss, -20 C, where node A sits near 0.23 V.
+* Separate instances, because copies made with m share one mismatch draw.
+XT1   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT2   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT3   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT4   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT5   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT6   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT7   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT8   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT9   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT10  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT11  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT12  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT13  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT14  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT15  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT16  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT17  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT18  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+
+* ---------------------------------------------------------------- divider
+* Each unit is 10 k from VGT to TG and 30 k from TG to A (k = 0.25). An
+* ohmic divider fast enough alone would need about 60 ohm in all and 10 mA
+* of DC current on the 1 pF tail gate, so a speed-up capacitor is placed
+* across each bottom resistor. With the tail's own Cgd it matches the top
+* resistor's time constant, so the share of A reaching TG is 0.25 at DC
+* and at the dip alike.
+XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT4   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT5   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT6   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT7   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT8   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT9   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT10  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT11  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT12  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT13  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT14  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT15  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT16  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT17  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT18  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT19  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRT20  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRB1   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB2   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB3   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB4   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB5   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB6   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB7   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB8   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB9   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB10  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB11  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB12  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB13  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB14  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB15  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB16  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ---------------------------------------------------------------- sense replica
+* One switch unit at 1/20 width with its gate on VH, one tail unit and one
+* divider unit, biased at every moment. Its drain SNS goes to the mux.
+XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
++      ad=2.2 as=4.4 pd=17.2 ps=34.4
+XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ---------------------------------------------------------------- wire loads
+CWA    A    VSS  60f
+CWTG   TG   VSS  40f
+CWO    OUT  VSS  30f
+CWOB   OUTB VSS  20f
+CWAR   AR   VSS  5f
+CWTGR  TGR  VSS  10f
+CWVGT  VGT  VSS  40f
+
+.ends core

@@ -1,0 +1,51 @@
+* ---------------------------------------------------------------------------
+* mirror_dac.spice    tail reference, VGT buffer and 5-bit trim DAC
+* ---------------------------------------------------------------------------
+
+.subckt mirror_dac VDD VSS IREF VBN VH TGR VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* ---------------------------------------------------------------- reference
+* One tail unit with its gate on the replica's tap TGR. A switch unit on VH
+* cascodes it, so its drain sits at the replica's A level rather than near
+* 1.4 V, where channel-length modulation alone would add about 25 percent.
+XREF   XC   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2
++      ad=5.8 as=11.6 pd=40.6 ps=81.2
+XCAS   IREF VH   XC   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
++      ad=2.2 as=4.4 pd=17.2 ps=34.4
+
+* ---------------------------------------------------------------- VGT buffer
+* Body on the source in its own p-well, so IREF stays below VDD - 0.2 V at
+* ss, 1.71 V. It supplies every divider's DC current and the sink lets it
+* absorb a reversed one.
+XBUF   VDD  IREF VGT  VGT  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.5 nf=5
++      ad=7.25 as=8.7 pd=60 ps=72
+* p-well junction, 80 um2 as a fixed 32 fF, as in level_shift
+CDWB   VGT  VDD  32f
+XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
++      ad=7.25 as=8.7 pd=60 ps=72
+
+* ---------------------------------------------------------------- loop capacitors
+* CX sets the dominant pole at the reference drain. CVGT holds VGT still
+* while the dividers carry the dip.
+XCX    IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCVGT  VGT  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------- trim DAC
+* Binary weights of a 0.55 um sink, 5.5 uA at the bias diode's 10 uA/um,
+* each behind a switch on its TRIM bit.
+XD0    N0   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.7 ps=1.7 m=1
+XD1    N1   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.7 ps=1.7 m=2
+XD2    N2   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.7 ps=1.7 m=4
+XD3    N3   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.7 ps=1.7 m=8
+XD4    N4   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.7 ps=1.7 m=16
+XW0    IREF TRIM0 N0  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 m=1
+XW1    IREF TRIM1 N1  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 m=2
+XW2    IREF TRIM2 N2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 m=4
+XW3    IREF TRIM3 N3  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 m=8
+XW4    IREF TRIM4 N4  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 m=16
+
+* ---------------------------------------------------------------- wire loads
+CWX    IREF VSS  30f
+CWXC   XC   VSS  5f
+
+.ends mirror_dac

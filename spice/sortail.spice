@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* sortail.spice    top level of the laser-driver output stage
+* ---------------------------------------------------------------------------
+
+.subckt sortail VDD VSS DINP DINN IREF IBIAS OUT ATEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST
+
+XPRE   VDD VSS DINP DINN IBIAS PDP PDN                    predriver
+XLS    VDD VSS PDP PDN IBIAS GP GN VH                     level_shift
+XCORE  OUT OUTB GP GN VH VGT SNS TGR VSS                  core
+XMIR   VDD VSS IREF IBIAS VH TGR VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 mirror_dac
+XMUX   VDD VSS TEST SNS ATEST                             atest_mux
+
+* off-side return
+* 20 ohm of poly (4 squares), so no 1.8 V device sees more than VDD
+XROFF  VDD OUTB  sky130_fd_pr__res_generic_po w=10 l=4.03
+
+* wire loads between blocks
+CWPDP  PDP  VSS  15f
+CWPDN  PDN  VSS  15f
+CWGP   GP   VSS  30f
+CWGN   GN   VSS  30f
+CWOB   OUTB VSS  20f
+CWVGT  VGT  VSS  30f
+CWTGR  TGR  VSS  10f
+CWSNS  SNS  VSS  20f
+
+.ends sortail

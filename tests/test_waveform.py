@@ -1,0 +1,456 @@
+# ----------------------------------------------------------------------------
+# tests/test_waveform.py
+# Waveform reader, figures and the post command
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sortail import post
+from sortail.patterns import CORNER32, make_stream, prbs7, read_stream
+from sortail.waveform import (Waveform, WaveformError, bit_errors, edge_times_ps, idd_ma,
+                              imod_ma, measure_levels, overshoot_pct, read_waveform, tail_dip)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+PS = 1e-12
+UI = 400 * PS
+LOW = 2e-3
+HIGH = 10e-3
+LATENCY = 150 * PS
+
+CORNER = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+TYPICAL = make_stream(prbs7(), repeats=1, lead=10, name="prbs7")
+
+
+# ---------------------------------------------------------------- synthetic signals
+
+def grid(stream, step=1 * PS):
+    return np.arange(0, stream.stop_s + step / 2, step)
+
+
+def edges(stream, judged=True, bit=None):
+    bits = stream.driven
+    first = stream.judged_first if judged else 1
+    last = stream.judged_first + stream.judged_count if judged else len(bits)
+    return [k for k in range(max(first, 1), last)
+            if bits[k] != bits[k - 1] and (bit is None or bits[k] == bit)]
+
+
+def laser(stream, times, rise=100 * PS, fall=150 * PS, latency=LATENCY, ramps=None,
+          bits=None, low=LOW, high=HIGH):
+    """Linear ramps centred on each boundary plus latency, so 10-90% is 0.8 of a ramp."""
+    bits = stream.driven if bits is None else bits
+    ramps = ramps or {}
+    level = [low, high]
+    knots, values = [times[0]], [level[bits[0]]]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            ramp = ramps.get(k, rise if bits[k] else fall)
+            centre = stream.start(k) + latency
+            knots += [centre - ramp / 2, centre + ramp / 2]
+            values += [level[bits[k - 1]], level[bits[k]]]
+    knots.append(times[-1])
+    values.append(level[bits[-1]])
+    return np.interp(times, knots, values)
+
+
+def triangle(times, centre, height, half_width):
+    return height * np.clip(1 - np.abs(times - centre) / half_width, 0, None)
+
+
+def wave_of(times, **columns):
+    names = ["time"] + list(columns)
+    return Waveform(names, np.column_stack([times] + list(columns.values())), source="synthetic")
+
+
+# ---------------------------------------------------------------- reader
+
+def test_reads_ngspice_format():
+    wave = read_waveform(CASES / "wave_good.txt", required=("i_laser", "v_gp"))
+    assert wave.names == ["time", "i_laser", "v_gp"]
+    assert wave.time.tolist() == [0.0, 1e-12, 2e-12, 4e-12]
+    assert wave["i_laser"][2] == pytest.approx(2.5e-3)
+    assert wave.mean("i_laser", 0.0, 4e-12) == pytest.approx((2 + 2.25 + 2.75 * 2) / 4 * 1e-3)
+
+
+@pytest.mark.parametrize("case", [
+    "wave_truncated.txt", "wave_short_row.txt", "wave_text_in_row.txt", "wave_bad_number.txt",
+    "wave_nan.txt", "wave_time_repeats.txt", "wave_time_backwards.txt", "wave_empty.txt",
+    "wave_header_only.txt", "wave_no_header.txt", "wave_repeated_column.txt", "wave_blank_line.txt",
+])
+def test_garbled_file_raises(case):
+    with pytest.raises(WaveformError):
+        read_waveform(CASES / case)
+
+
+def test_missing_file_raises():
+    with pytest.raises(WaveformError, match="no such file"):
+        read_waveform(CASES / "wave_absent.txt")
+
+
+def test_missing_column_raises():
+    with pytest.raises(WaveformError, match="i_tail_unit"):
+        read_waveform(CASES / "wave_good.txt", required=("i_laser", "i_tail_unit"))
+    wave = read_waveform(CASES / "wave_good.txt")
+    with pytest.raises(WaveformError, match="v_gn"):
+        wave["v_gn"]
+
+
+def test_mean_is_weighted_by_time():
+    times = np.concatenate((np.linspace(0, 1e-9, 1001), [1.000001e-9, 2e-9]))
+    values = np.concatenate((np.zeros(1001), [1.0, 1.0]))
+    wave = wave_of(times, i_laser=values)
+    assert wave.mean("i_laser", 0, 2e-9) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_window_outside_waveform_raises():
+    times = grid(CORNER)
+    short = times < CORNER.stop_s - 6 * UI
+    wave = wave_of(times[short], i_laser=laser(CORNER, times)[short])
+    with pytest.raises(WaveformError, match="needs"):
+        levels = measure_levels(wave, CORNER)
+        bit_errors(wave, CORNER, levels)
+
+
+# ---------------------------------------------------------------- levels, imod, bit errors
+
+def test_imod_uses_settled_end_of_runs():
+    times = grid(CORNER)
+    current = laser(CORNER, times)
+
+    # 1 mA that decays within a UI after every edge must not reach the levels
+    for k in edges(CORNER, judged=False):
+        start = CORNER.start(k) + LATENCY + 75 * PS
+        after = times > start
+        current[after] += 1e-3 * np.exp(-(times[after] - start) / (50 * PS))
+
+    levels = measure_levels(wave_of(times, i_laser=current), CORNER)
+    assert levels.low == pytest.approx(LOW, rel=1e-6)
+    assert levels.high == pytest.approx(HIGH, rel=1e-6)
+    assert levels.latency_s == pytest.approx(LATENCY, abs=0.01 * PS)
+    assert imod_ma(levels) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_negative_laser_current_raises():
+    times = grid(CORNER)
+    with pytest.raises(WaveformError, match="step must be positive"):
+        measure_levels(wave_of(times, i_laser=-laser(CORNER, times)), CORNER)
+
+
+def test_flat_laser_current_raises():
+    times = grid(CORNER)
+    with pytest.raises(WaveformError):
+        measure_levels(wave_of(times, i_laser=np.full(times.size, HIGH)), CORNER)
+
+
+def test_bit_errors_counts_judged_bits_only():
+    times = grid(CORNER)
+    latency = 240 * PS
+    wrong = list(CORNER.driven)
+    judged = CORNER.judged_first
+    for k in (judged + 2, judged + 9, judged + 30, judged - 20):
+        wrong[k] = 1 - wrong[k]
+    clean = wave_of(times, i_laser=laser(CORNER, times, latency=latency))
+    faulty = wave_of(times, i_laser=laser(CORNER, times, latency=latency, bits=wrong))
+
+    levels = measure_levels(clean, CORNER)
+    assert levels.latency_s == pytest.approx(latency, abs=0.01 * PS)
+    assert bit_errors(clean, CORNER, levels) == 0
+    assert bit_errors(faulty, CORNER, measure_levels(faulty, CORNER)) == 3
+
+
+# ---------------------------------------------------------------- rise and fall
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 150 * PS), (150 * PS, 100 * PS)])
+def test_rise_and_fall_are_not_swapped(rise, fall):
+    times = grid(CORNER)
+    wave = wave_of(times, i_laser=laser(CORNER, times, rise=rise, fall=fall))
+    rise_ps, fall_ps = edge_times_ps(wave, CORNER, measure_levels(wave, CORNER))
+    assert rise_ps == pytest.approx(0.8 * rise / PS, abs=0.01)
+    assert fall_ps == pytest.approx(0.8 * fall / PS, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_worst_edge_is_taken(slow_first):
+    rising = edges(CORNER, bit=1)
+    falling = edges(CORNER, bit=0)
+    first, second = (200 * PS, 125 * PS) if slow_first else (125 * PS, 200 * PS)
+    ramps = {rising[1]: first, rising[4]: second, falling[2]: second, falling[5]: first}
+    times = grid(CORNER)
+    wave = wave_of(times, i_laser=laser(CORNER, times, rise=100 * PS, fall=100 * PS, ramps=ramps))
+    rise_ps, fall_ps = edge_times_ps(wave, CORNER, measure_levels(wave, CORNER))
+    assert rise_ps == pytest.approx(160, abs=0.01)
+    assert fall_ps == pytest.approx(160, abs=0.01)
+
+
+def test_slow_edges_outside_judged_pass_are_ignored():
+    ramps = {k: 300 * PS for k in edges(CORNER, judged=False) if k < CORNER.judged_first}
+    times = grid(CORNER)
+    wave = wave_of(times, i_laser=laser(CORNER, times, ramps=ramps))
+    rise_ps, fall_ps = edge_times_ps(wave, CORNER, measure_levels(wave, CORNER))
+    assert (rise_ps, fall_ps) == (pytest.approx(80, abs=0.01), pytest.approx(120, abs=0.01))
+
+
+def test_edge_that_never_settles_raises():
+    rising = edges(CORNER, bit=1)
+    times = grid(CORNER)
+    current = laser(CORNER, times)
+    bit = (times > CORNER.start(rising[1])) & (times < CORNER.start(rising[1] + 2))
+    current[bit] = np.minimum(current[bit], LOW + 0.85 * (HIGH - LOW))
+    with pytest.raises(WaveformError, match="10 to 90%"):
+        wave = wave_of(times, i_laser=current)
+        edge_times_ps(wave, CORNER, measure_levels(wave, CORNER))
+
+
+# ---------------------------------------------------------------- overshoot
+
+@pytest.mark.parametrize("above, below", [(0.05, 0.03), (0.03, 0.05)])
+@pytest.mark.parametrize("swap_edges", [False, True])
+def test_overshoot_takes_larger_excursion(above, below, swap_edges):
+    step = HIGH - LOW
+    rising = edges(CORNER, bit=1)
+    falling = edges(CORNER, bit=0)
+    up, down = (rising[5], falling[1]) if swap_edges else (rising[1], falling[5])
+    times = grid(CORNER)
+    current = laser(CORNER, times, rise=100 * PS, fall=100 * PS)
+    current += triangle(times, CORNER.start(up) + LATENCY + 80 * PS, above * step, 30 * PS)
+    current -= triangle(times, CORNER.start(down) + LATENCY + 80 * PS, below * step, 30 * PS)
+    wave = wave_of(times, i_laser=current)
+    assert overshoot_pct(wave, CORNER, measure_levels(wave, CORNER)) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_overshoot_below_low_level_counts():
+    step = HIGH - LOW
+    falling = edges(CORNER, bit=0)
+    times = grid(CORNER)
+    current = laser(CORNER, times) - triangle(times, CORNER.start(falling[3]) + LATENCY + 100 * PS,
+                                              0.04 * step, 30 * PS)
+    wave = wave_of(times, i_laser=current)
+    assert overshoot_pct(wave, CORNER, measure_levels(wave, CORNER)) == pytest.approx(4.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------- tail dip
+
+GATE_DELAY = 50 * PS
+TAIL = 1e-3
+
+
+def corner_columns(stream, times, dips=None, **laser_options):
+    """Laser current, tail unit and gates; dips maps an edge to (depth, delay, onset)."""
+    dips = dips or {}
+    bits = stream.driven
+    state = laser(stream, times, rise=60 * PS, fall=60 * PS, latency=GATE_DELAY, low=-1.0, high=1.0)
+    tail = np.full(times.size, TAIL)
+    for k in edges(stream, judged=False):
+        depth, delay, onset = (dips.get(k, (0.05, 40 * PS)) + (0.0,))[:3]
+        crossing = stream.start(k) + GATE_DELAY
+        knots = [crossing - onset, crossing + delay, crossing + delay + 100 * PS]
+        tail -= TAIL * depth * np.interp(times, knots, [0, 1, 0], left=0, right=0)
+    return {
+        "i_laser":     laser(stream, times, **laser_options),
+        "i_tail_unit": tail,
+        "v_gp":        1.2 + 0.2 * state,
+        "v_gn":        1.2 - 0.2 * state,
+    }
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tail_dip_deepest_and_longest(order):
+    rising = edges(CORNER, bit=1)
+    falling = edges(CORNER, bit=0)
+    pairs = [(0.10, 70 * PS), (0.25, 30 * PS)]
+    if order:
+        pairs.reverse()
+    dips = {rising[2]: pairs[0], falling[4]: pairs[1], CORNER.judged_first - 3: (0.5, 90 * PS)}
+    times = grid(CORNER)
+    wave = wave_of(times, **corner_columns(CORNER, times, dips))
+    dip, delay = tail_dip(wave, CORNER, measure_levels(wave, CORNER))
+    assert dip == pytest.approx(25.0, abs=1e-6)
+    assert delay == pytest.approx(70.0, abs=0.01)
+
+
+def test_next_dip_is_not_taken_after_isolated_bit():
+    rising = edges(CORNER, bit=1)
+    isolated = rising[1]
+    assert CORNER.driven[isolated - 1:isolated + 2] == [0, 1, 0]
+    dips = {k: (0.05, 20 * PS) for k in edges(CORNER, judged=False)}
+    dips[isolated + 1] = (0.30, 10 * PS, 150 * PS)
+    times = grid(CORNER)
+    wave = wave_of(times, **corner_columns(CORNER, times, dips))
+    dip, delay = tail_dip(wave, CORNER, measure_levels(wave, CORNER))
+    assert dip == pytest.approx(30.0, abs=1e-6)
+    assert delay == pytest.approx(20.0, abs=0.01)
+
+
+def test_tail_rise_is_not_a_dip():
+    dips = {k: (-0.3, 40 * PS) for k in edges(CORNER, judged=False)}
+    times = grid(CORNER)
+    wave = wave_of(times, **corner_columns(CORNER, times, dips))
+    dip, _ = tail_dip(wave, CORNER, measure_levels(wave, CORNER))
+    assert dip == pytest.approx(0.0, abs=1e-6)
+
+
+def test_negative_tail_current_raises():
+    times = grid(CORNER)
+    columns = corner_columns(CORNER, times)
+    columns["i_tail_unit"] = -columns["i_tail_unit"]
+    wave = wave_of(times, **columns)
+    with pytest.raises(WaveformError, match="positive"):
+        tail_dip(wave, CORNER, measure_levels(wave, CORNER))
+
+
+def test_gates_that_never_cross_raise():
+    times = grid(CORNER)
+    columns = corner_columns(CORNER, times)
+    columns["v_gn"] = columns["v_gp"] - 0.5
+    wave = wave_of(times, **columns)
+    with pytest.raises(WaveformError, match="do not cross"):
+        tail_dip(wave, CORNER, measure_levels(wave, CORNER))
+
+
+# ---------------------------------------------------------------- supply current
+
+def test_idd_subtracts_named_columns():
+    times = np.linspace(0, 4e-9, 401)
+    ripple = 2e-3 * np.sin(2 * np.pi * times / 1e-9)
+    wave = wave_of(times, i_vdd=20e-3 + ripple, i_off=5e-3 + ripple, i_sense=np.full(401, 1e-3))
+    assert idd_ma(wave, 0, 4e-9, less=("i_off", "i_sense")) == pytest.approx(14.0, rel=1e-9)
+    assert idd_ma(wave, 0, 4e-9) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_idd_rejects_wrong_sign_and_missing_column():
+    times = np.linspace(0, 1e-9, 11)
+    wave = wave_of(times, i_vdd=np.full(11, -12e-3), i_off=np.zeros(11))
+    with pytest.raises(WaveformError, match="positive"):
+        idd_ma(wave, 0, 1e-9, less=("i_off",))
+    with pytest.raises(WaveformError, match="i_sense"):
+        idd_ma(wave_of(times, i_vdd=np.full(11, 12e-3)), 0, 1e-9, less=("i_sense",))
+
+
+# ---------------------------------------------------------------- post command
+
+def write_wave(folder, times, columns):
+    table = np.column_stack([times] + list(columns.values()))
+    header = " ".join(["time"] + list(columns))
+    np.savetxt(folder / "wave.txt", table, fmt="%.12e", header=header, comments=" ")
+
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def parse(out):
+    found = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        found[name] = float(value)
+    return found
+
+
+def typical_columns(times):
+    stream = read_stream(ROOT / "benches/patterns/prbs7.json")
+    current = laser(stream, times)
+    off = 8e-3 * (1 - (current - LOW) / (HIGH - LOW))
+    sense = np.full(times.size, 0.4e-3)
+    return {"i_laser": current, "i_vdd": 6e-3 + off + sense, "i_off": off, "i_sense": sense}
+
+
+def test_post_corner(tmp_path, monkeypatch, capsys):
+    stream = read_stream(ROOT / "benches/patterns/corner32.json")
+    times = grid(stream, 2 * PS)
+    write_wave(tmp_path, times, corner_columns(stream, times))
+    code, out, err = run_post("corner", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    found = parse(out)
+    assert list(found) == ["bit_errors", "rise_ps", "fall_ps", "overshoot_pct", "imod_ma",
+                           "dip_pct", "dip_delay_ps"]
+    assert found["bit_errors"] == 0
+    assert found["rise_ps"] == pytest.approx(80, abs=0.01)
+    assert found["fall_ps"] == pytest.approx(120, abs=0.01)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["imod_ma"] == pytest.approx(8.0, rel=1e-6)
+    assert found["dip_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert found["dip_delay_ps"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_post_typical(tmp_path, monkeypatch, capsys):
+    times = grid(TYPICAL, 2 * PS)
+    write_wave(tmp_path, times, typical_columns(times))
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert parse(out) == {"bit_errors": 0, "idd_ma": pytest.approx(6.0, rel=1e-6)}
+
+
+def test_post_sense(tmp_path, monkeypatch, capsys):
+    stream = read_stream(ROOT / "benches/patterns/corner32.json")
+    times = grid(stream, 2 * PS)
+    write_wave(tmp_path, times, {"i_laser": laser(stream, times, high=LOW + 8.16e-3),
+                                 "i_sense": np.full(times.size, 0.4e-3)})
+    code, out, err = run_post("sense", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    found = parse(out)
+    assert found["imod_ma"] == pytest.approx(8.16, rel=1e-6)
+    assert found["sense_ua"] == pytest.approx(400, rel=1e-6)
+    assert found["ratio_err_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_post_fails_without_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["corner"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_DIR" in captured.err
+
+
+def test_post_fails_on_missing_wave(tmp_path, monkeypatch, capsys):
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "no such file" in err
+
+
+def test_post_fails_on_missing_column(tmp_path, monkeypatch, capsys):
+    times = grid(TYPICAL, 2 * PS)
+    columns = typical_columns(times)
+    del columns["i_off"]
+    write_wave(tmp_path, times, columns)
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "i_off" in err
+
+
+def test_post_fails_on_garbled_wave(tmp_path, monkeypatch, capsys):
+    (tmp_path / "wave.txt").write_bytes((CASES / "wave_truncated.txt").read_bytes())
+    code, out, err = run_post("corner", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "truncated" in err
+
+
+def test_post_prints_nothing_when_one_figure_fails(tmp_path, monkeypatch, capsys):
+    stream = read_stream(ROOT / "benches/patterns/corner32.json")
+    times = grid(stream, 2 * PS)
+    columns = corner_columns(stream, times)
+    columns["v_gn"] = columns["v_gp"] - 0.5
+    write_wave(tmp_path, times, columns)
+    code, out, err = run_post("corner", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "do not cross" in err
+
+
+def test_post_fails_on_unknown_bench(tmp_path, monkeypatch, capsys):
+    code, out, err = run_post("trim", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+
+
+def test_post_module_entry(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "sortail.post", "corner"], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "wave.txt" in result.stderr
