@@ -2,7 +2,7 @@
 * core.spice    current switch, switched tail, divider and sense replica
 * ---------------------------------------------------------------------------
 
-.subckt core OUT OUTB GP GN VH VGT SNS TGR VSS
+.subckt core OUT OUTB GP GN VH VGT SNS XREF VSS
 
 * ---------------------------------------------------------------- switch pair
 * 300 um at minimum length holds the overdrive near 0.12 V at 8 mA and
@@ -115,6 +115,18 @@ XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
+* ---------------------------------------------------------------- bias replica
+* The same three units again. IREF less the DAC current enters its drain
+* XREF, so its switch current, not its tail current, is what the mirror
+* loop holds. The divider current then cancels in the ratio, and the sense
+* replica's drain level never reaches the bias.
+XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
++      ad=2.2 as=4.4 pd=17.2 ps=34.4
+XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
+XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
+XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * ---------------------------------------------------------------- wire loads
 CWA    A    VSS  60f
 CWTG   TG   VSS  40f
@@ -122,6 +134,9 @@ CWO    OUT  VSS  30f
 CWOB   OUTB VSS  20f
 CWAR   AR   VSS  5f
 CWTGR  TGR  VSS  10f
+CWAB   AB   VSS  5f
+CWTGB  TGB  VSS  10f
+CWXR   XREF VSS  10f
 CWVGT  VGT  VSS  40f
 
 .ends core

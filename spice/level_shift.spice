@@ -9,23 +9,23 @@
 * because body effect would cost about 0.2 V of the headroom chain.
 * 400 um at L = 0.25 keeps the gate-source drop near 0.73 V at ss, -20 C,
 * while the gate load on the predriver stays near 0.2 pF.
-XFP    VDD  PDP  GP   GP   sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.25 nf=20
+XFP    VDD  PDP  GPF  GPF   sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.25 nf=20
 +      ad=58  as=58  pd=420  ps=420
-XFN    VDD  PDN  GN   GN   sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.25 nf=20
+XFN    VDD  PDN  GNF  GNF   sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.25 nf=20
 +      ad=58  as=58  pd=420  ps=420
 
 * p-well to deep n-well junctions of the followers
 * 450 um2 of p-well each, entered as the 150 fF that the kit's pw2dn diode
 * gives at 0.6 to 1.2 V of reverse bias. The diode itself stops ngspice's
 * transient with a timestep too small, so it is not instantiated.
-CDWP   GP   VDD  150f
-CDWN   GN   VDD  150f
+CDWP   GPF  VDD  150f
+CDWN   GNF  VDD  150f
 
 * follower sinks
 * 4 mA each, 40 times the bias diode
-XSP    GP   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=20
+XSP    GPF  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=20
 +      ad=58  as=58  pd=420  ps=420
-XSN    GN   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=20
+XSN    GNF  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=20
 +      ad=58  as=58  pd=420  ps=420
 
 * replica follower
@@ -40,10 +40,20 @@ XSR    VH   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=20  l=0.5 nf=1
 * wire loads
 CWGP   GP   VSS  25f
 CWGN   GN   VSS  25f
+CWGPF  GPF  VSS  10f
+CWGNF  GNF  VSS  10f
 CWVH   VH   VSS  10f
 
 * VH decoupling
 * holds VH against the replica drain steps that reach it through Cgd
 XCVH   VH   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* gate damping
+* 99 ohm (2 squares) between each follower and its switch gate. The
+* follower's output is inductive because the predriver's 208 ohm is far
+* above 1/gm, and without this the gates ring 40 mV above their level and
+* the tail passes the ringing on as laser overshoot.
+XRSP   GPF  GP   sky130_fd_pr__res_generic_po w=4 l=8
+XRSN   GNF  GN   sky130_fd_pr__res_generic_po w=4 l=8
 
 .ends level_shift

@@ -2,16 +2,7 @@
 * mirror_dac.spice    tail reference, VGT buffer and 5-bit trim DAC
 * ---------------------------------------------------------------------------
 
-.subckt mirror_dac VDD VSS IREF VBN VH TGR VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-
-* ---------------------------------------------------------------- reference
-* One tail unit with its gate on the replica's tap TGR. A switch unit on VH
-* cascodes it, so its drain sits at the replica's A level rather than near
-* 1.4 V, where channel-length modulation alone would add about 25 percent.
-XREF   XC   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2
-+      ad=5.8 as=11.6 pd=40.6 ps=81.2
-XCAS   IREF VH   XC   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
-+      ad=2.2 as=4.4 pd=17.2 ps=34.4
+.subckt mirror_dac VDD VSS IREF VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * ---------------------------------------------------------------- VGT buffer
 * Body on the source in its own p-well, so IREF stays below VDD - 0.2 V at
@@ -25,7 +16,7 @@ XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
 +      ad=7.25 as=8.7 pd=60 ps=72
 
 * ---------------------------------------------------------------- loop capacitors
-* CX sets the dominant pole at the reference drain. CVGT holds VGT still
+* CX sets the dominant pole at the bias replica's drain (IREF). CVGT holds VGT still
 * while the dividers carry the dip.
 XCX    IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XCVGT  VGT  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -46,6 +37,5 @@ XW4    IREF TRIM4 N4  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.1
 
 * ---------------------------------------------------------------- wire loads
 CWX    IREF VSS  30f
-CWXC   XC   VSS  5f
 
 .ends mirror_dac

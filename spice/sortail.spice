@@ -6,8 +6,8 @@
 
 XPRE   VDD VSS DINP DINN IBIAS PDP PDN                    predriver
 XLS    VDD VSS PDP PDN IBIAS GP GN VH                     level_shift
-XCORE  OUT OUTB GP GN VH VGT SNS TGR VSS                  core
-XMIR   VDD VSS IREF IBIAS VH TGR VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 mirror_dac
+XCORE  OUT OUTB GP GN VH VGT SNS IREF VSS                 core
+XMIR   VDD VSS IREF IBIAS VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4    mirror_dac
 XMUX   VDD VSS TEST SNS ATEST                             atest_mux
 
 * off-side return
@@ -21,7 +21,7 @@ CWGP   GP   VSS  30f
 CWGN   GN   VSS  30f
 CWOB   OUTB VSS  20f
 CWVGT  VGT  VSS  30f
-CWTGR  TGR  VSS  10f
+CWIREF IREF VSS  20f
 CWSNS  SNS  VSS  20f
 
 .ends sortail

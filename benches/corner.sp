@@ -1,0 +1,58 @@
+* sortail corner bench: whole driver, 32-bit pattern with runs of one and five bits
+
+* ---------------------------------------------------------------- circuit
+.include spice/predriver.spice
+.include spice/level_shift.spice
+.include spice/core.spice
+.include spice/mirror_dac.spice
+.include spice/atest_mux.spice
+.include spice/sortail.spice
+.include benches/laser.spice
+.include benches/register.spice
+.include benches/patterns/corner32.spice
+
+.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
+
+* ---------------------------------------------------------------- supplies and references
+VDD    vdd   0  {vdd}
+VLAS   anode 0  {vlaser}
+IREF   vdd   iref  500u
+IBIAS  vdd   ibias 100u
+
+* ---------------------------------------------------------------- test register
+* held idle after one reset, so TRIM = 18 and TEST = 0
+VRST   rst_src 0  pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1.2n 0 1.3n {vdd})
+VCSB   csb_src 0  {vdd}
+VSCK   sck_src 0  0
+VSDI   sdi_src 0  0
+RRST   rst_src rst_n 50
+RCSB   csb_src csb   50
+RSCK   sck_src sck   50
+RSDI   sdi_src sdi   50
+XREG   rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register
+
+* ---------------------------------------------------------------- driver and laser
+XDUT   vdd 0 dinp dinn iref ibias out atest trim0 trim1 trim2 trim3 trim4 test sortail
+XLAS   out anode 0 laser_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xdut.gp) v(xdut.gn) i(vdd) i(v.xlas.vlsense)
++ @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 2p 28n 0 4p
+let i_laser = i(v.xlas.vlsense)
+let i_tail_unit = @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[id]
+let v_gp = v(xdut.gp)
+let v_gn = v(xdut.gn)
+let i_vdd = -i(vdd)
+let i_off = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_sense = @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata wave.txt i_laser i_tail_unit v_gp v_gn i_vdd i_off i_sense
+.endc
+.end
