@@ -6,12 +6,13 @@
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # ---------------------------------------------------------------- source
 
 UI_S       = 400e-12        # 2.5 Gb/s
+SENSE_START_S = 120e-9     # data start in the sense bench
 RAMP_S     = 75e-12         # linear, so 60 ps from 10 to 90%
 SWING_V    = 0.4            # each side, below the supply
 SOURCE_OHM = 50
@@ -270,7 +271,28 @@ STREAMS = {
                  "PRBS7, x^7 + x^6 + 1 from all ones, one pass after a 10-bit lead"),
     "corner32": (make_stream(CORNER32, repeats=2, lead=4, name="corner32"),
                  "32-bit pattern 0xFA0BE82C, two passes, judged on the second"),
+    "sense32":  (replace(make_stream(CORNER32, repeats=2, lead=4, name="sense32"),
+                         t0_s=SENSE_START_S),
+                 "32-bit pattern 0xFA0BE82C after the test-mode frame, judged on the second pass"),
 }
+
+# ---------------------------------------------------------------- sense bench frames
+# One reset, then a frame that sets TEST with the reset code, clocked at
+# 4 ns so that the frame and the mirror loop's settling fit before the data.
+
+SENSE_SCK_S   = 4e-9
+SENSE_EDGE_S  = 0.2e-9
+
+
+def sense_frames_text():
+    from .frames import Reset, frame_word, serial_sources
+    lines, end = serial_sources([Reset(), frame_word(test=1, trim=18)], SENSE_SCK_S, SENSE_EDGE_S)
+    if end >= SENSE_START_S:
+        raise PatternError(f"the frame ends at {end:.3g} s, after the data starts")
+    header = [f"* {GENERATED}",
+              "* Reset, then TEST = 1 with TRIM = 18, for the sense bench",
+              f"* Last frame ends at {end * 1e9:g} ns"]
+    return "\n".join(header + lines) + "\n"
 
 
 def write_all(directory=PATTERN_DIR):
@@ -283,6 +305,9 @@ def write_all(directory=PATTERN_DIR):
         spice.write_text(include_text(stream, title))
         table.write_text(stream_json(stream))
         written += [spice, table]
+    frames = directory / "sense_frames.spice"
+    frames.write_text(sense_frames_text())
+    written.append(frames)
     return written
 
 

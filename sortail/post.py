@@ -23,7 +23,7 @@ SENSE_RATIO = 20.0          # modulation current over sense current, 8 mA / 400 
 BENCHES = {
     "typ":    ("prbs7",    (LASER, SUPPLY, OFF_SIDE, SENSE)),
     "corner": ("corner32", (LASER, TAIL_UNIT, GATE_P, GATE_N)),
-    "sense":  ("corner32", (LASER, SENSE)),
+    "sense":  ("sense32",  (LASER, SENSE)),
 }
 
 

@@ -2,13 +2,15 @@
 * mirror_dac.spice    tail reference, VGT buffer and 5-bit trim DAC
 * ---------------------------------------------------------------------------
 
-.subckt mirror_dac VDD VSS IREF VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt mirror_dac VDD VSS IREF BUFIN VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * ---------------------------------------------------------------- VGT buffer
 * Body on the source in its own p-well, so IREF stays below VDD - 0.2 V at
 * ss, 1.71 V. It supplies every divider's DC current and the sink lets it
 * absorb a reversed one.
-XBUF   VDD  IREF VGT  VGT  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.5 nf=5
+* Its gate is the port BUFIN, tied to IREF at the top level, so that the
+* loop bench can break the loop there.
+XBUF   VDD  BUFIN VGT VGT  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.5 nf=5
 +      ad=7.25 as=8.7 pd=60 ps=72
 * p-well junction, 80 um2 as a fixed 32 fF, as in level_shift
 CDWB   VGT  VDD  32f
@@ -18,7 +20,7 @@ XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
 * ---------------------------------------------------------------- loop capacitors
 * CX sets the dominant pole at the bias replica's drain (IREF). CVGT holds VGT still
 * while the dividers carry the dip.
-XCX    IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCX    IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCVGT  VGT  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- trim DAC

@@ -7,7 +7,7 @@
 XPRE   VDD VSS DINP DINN IBIAS PDP PDN                    predriver
 XLS    VDD VSS PDP PDN IBIAS GP GN VH                     level_shift
 XCORE  OUT OUTB GP GN VH VGT SNS IREF VSS                 core
-XMIR   VDD VSS IREF IBIAS VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4    mirror_dac
+XMIR   VDD VSS IREF IREF IBIAS VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 mirror_dac
 XMUX   VDD VSS TEST SNS ATEST                             atest_mux
 
 * off-side return

@@ -1,0 +1,54 @@
+* sortail sense bench: settled driver in test mode at the reset code
+
+* ---------------------------------------------------------------- circuit
+.include spice/predriver.spice
+.include spice/level_shift.spice
+.include spice/core.spice
+.include spice/mirror_dac.spice
+.include spice/atest_mux.spice
+.include spice/sortail.spice
+.include benches/laser.spice
+.include benches/register.spice
+.include benches/patterns/sense32.spice
+.include benches/patterns/sense_frames.spice
+
+.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
+
+* ---------------------------------------------------------------- supplies and references
+VDD    vdd   0  {vdd}
+VLAS   anode 0  {vlaser}
+IREF   vdd   iref  500u
+IBIAS  vdd   ibias 100u
+
+* tester on ATEST, at the cathode's on-level plus the mux drop
+VATEST atest 0  {vlaser-1.5}
+
+* ---------------------------------------------------------------- register, driver and laser
+XREG   rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register
+XDUT   vdd 0 dinp dinn iref ibias out atest trim0 trim1 trim2 trim3 trim4 test sortail
+XLAS   out anode 0 laser_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xdut.gp) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(test)
++ i(vatest) i(v.xlas.vlsense)
+tran 2p 148n 0 10p
+
+* headroom chain in the first five-bit run of ones of the judged pass
+meas tran vdd_v       avg v(vdd)          from=135.6n to=136.3n
+meas tran gate_high_v avg v(xdut.gp)      from=135.6n to=136.3n
+meas tran a_v         avg v(xdut.xcore.a) from=135.6n to=136.3n
+meas tran tg_v        avg v(xdut.xcore.tg) from=135.6n to=136.3n
+meas tran vgt_v       avg v(xdut.vgt)     from=135.6n to=136.3n
+meas tran x_v         avg v(iref)         from=135.6n to=136.3n
+meas tran test_v      avg v(test)         from=135.6n to=136.3n
+
+let i_laser = i(v.xlas.vlsense)
+let i_sense = -i(vatest)
+wrdata wave.txt i_laser i_sense
+.endc
+.end
