@@ -11,8 +11,10 @@
 .include benches/register.spice
 .include benches/patterns/corner32.spice
 
+* ngspice lowercases this path, so an absolute one fails on a root with
+* capitals. Run folders sit six levels below the root.
 .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
++ sim_args=["../../../../../../build/rtl/sortail_ctrl.vvp"]
 
 * ---------------------------------------------------------------- supplies and references
 VDD    vdd   0  {vdd}
@@ -41,7 +43,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xdut.gp) v(xdut.gn) i(vdd) i(v.xlas.vlsense)
+save v(xdut.gp) v(xdut.gn) i(vdd) i(v.xlas.vlsense) v(vdd) v(test)
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -53,6 +56,13 @@ let v_gn = v(xdut.gn)
 let i_vdd = -i(vdd)
 let i_off = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_sense = @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata wave.txt i_laser i_tail_unit v_gp v_gn i_vdd i_off i_sense
+let v_vdd = v(vdd)
+let v_test = v(test)
+let v_trim4 = v(trim4)
+let v_trim3 = v(trim3)
+let v_trim2 = v(trim2)
+let v_trim1 = v(trim1)
+let v_trim0 = v(trim0)
+wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser i_tail_unit v_gp v_gn i_vdd i_off i_sense
 .endc
 .end

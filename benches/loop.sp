@@ -50,11 +50,13 @@ alter VINJ acmag=0
 alter IINJ acmag=1
 ac dec 40 1k 10g
 
+* T = (Tv Ti - 1) / (Tv + Ti + 2) with Ti = -ireturn / iforward, multiplied
+* through by iforward so that a gate drawing no current (Ti infinite) leaves
+* T = Tv instead of a division by zero
 let tv = -ac1.v(x)/ac1.v(bufin)
 let iforward = -ac2.i(vinj)
 let ireturn = iforward - 1
-let ti = -ireturn/iforward
-let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+let loop_gain = (-tv*ireturn - iforward)/(tv*iforward - ireturn + 2*iforward)
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 settype decibel gain_db

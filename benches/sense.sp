@@ -12,8 +12,10 @@
 .include benches/patterns/sense32.spice
 .include benches/patterns/sense_frames.spice
 
+* ngspice lowercases this path, so an absolute one fails on a root with
+* capitals. Run folders sit six levels below the root.
 .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
++ sim_args=["../../../../../../build/rtl/sortail_ctrl.vvp"]
 
 * ---------------------------------------------------------------- supplies and references
 VDD    vdd   0  {vdd}
@@ -35,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(xdut.gp) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(test)
-+ i(vatest) i(v.xlas.vlsense)
++ i(vatest) i(v.xlas.vlsense) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 2p 148n 0 10p
 
 * headroom chain in the first five-bit run of ones of the judged pass
@@ -49,6 +51,13 @@ meas tran test_v      avg v(test)         from=135.6n to=136.3n
 
 let i_laser = i(v.xlas.vlsense)
 let i_sense = -i(vatest)
-wrdata wave.txt i_laser i_sense
+let v_vdd = v(vdd)
+let v_test = v(test)
+let v_trim4 = v(trim4)
+let v_trim3 = v(trim3)
+let v_trim2 = v(trim2)
+let v_trim1 = v(trim1)
+let v_trim0 = v(trim0)
+wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser i_sense
 .endc
 .end

@@ -26,9 +26,30 @@ BENCHES = {
     "sense":  ("sense32",  (LASER, SENSE)),
 }
 
+# Register state each bench must end in, read from the buffer outputs. A
+# d_cosim model that failed to load leaves them mid-rail with no error, so
+# no figure is printed unless they hold this code.
+REGISTER = {"typ": (0, 18), "corner": (0, 18), "sense": (1, 18)}
+TRIM_COLUMNS = ("v_trim4", "v_trim3", "v_trim2", "v_trim1", "v_trim0")
+TEST_COLUMN  = "v_test"
+SUPPLY_COLUMN = "v_vdd"
+
 
 class PostError(Exception):
     pass
+
+
+def register_state(wave):
+    """TEST and TRIM at the end of the run, each line within 10% of a rail."""
+    supply = wave.values(SUPPLY_COLUMN)[-1]
+    bits = []
+    for column in (TEST_COLUMN,) + TRIM_COLUMNS:
+        level = wave.values(column)[-1] / supply
+        if 0.1 < level < 0.9:
+            raise PostError(f"{column} ends at {100 * level:.0f}% of VDD, the test register "
+                            f"did not drive it")
+        bits.append(int(level >= 0.9))
+    return bits[0], int("".join(map(str, bits[1:])), 2)
 
 
 # ---------------------------------------------------------------- figures
@@ -76,7 +97,12 @@ def run(bench, environment=None):
 
     pattern, columns = BENCHES[bench]
     stream = read_stream(PATTERN_DIR / f"{pattern}.json")
+    columns = columns + (SUPPLY_COLUMN, TEST_COLUMN) + TRIM_COLUMNS
     wave = read_waveform(Path(folder) / WAVE_FILE, required=columns)
+    state = register_state(wave)
+    if state != REGISTER[bench]:
+        raise PostError(f"the test register ends with TEST = {state[0]}, TRIM = {state[1]}, "
+                        f"the bench needs TEST = {REGISTER[bench][0]}, TRIM = {REGISTER[bench][1]}")
     found = figures(bench, wave, stream)
     for name, value in found.items():
         if not math.isfinite(value):

@@ -33,6 +33,8 @@ DATA_GAP_S    = 40e-9       # last frame to the first data bit
 TIMEOUT_S     = 1800
 
 MARK  = "trimbench"
+VVP   = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
+LINES = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
 VDSAT = "@m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 SPICEINIT = """set num_threads=1
@@ -58,7 +60,7 @@ def _circuit(header, netlist, tester):
         f".include {ROOT / 'benches' / 'laser.spice'}",
         f".include {ROOT / 'benches' / 'register.spice'}",
         ".model sortail_ctrl d_cosim simulation=\"ivlng\" delay=100p",
-        f"+ sim_args=[\"{ROOT / 'build' / 'rtl' / 'sortail_ctrl.vvp'}\"]",
+        f"+ sim_args=[\"{VVP.name}\"]",
         "VDD    vdd   0  {vdd}",
         "VLAS   anode 0  {vlaser}",
         "IREF   vdd   iref  500u",
@@ -69,6 +71,26 @@ def _circuit(header, netlist, tester):
         "XLAS   out anode 0 laser_load",
     ]
     return lines
+
+
+def _register_readback(time):
+    lines = [f"meas tran {line}_end find v({line}) at={time:.6g}" for line in LINES]
+    lines += [f"echo \"{MARK} {line}_v = $&{line}_end\"" for line in LINES]
+    return lines
+
+
+def check_register(values, vdd, test, code):
+    """The buffer outputs must hold exactly the frame last written."""
+    bits = []
+    for line in LINES:
+        level = values[f"{line}_v"] / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"{line} ends at {100 * level:.0f}% of VDD, the test register did not drive it")
+        bits.append(int(level >= 0.9))
+    found = (bits[0], int("".join(map(str, bits[1:])), 2))
+    if found != (test, code):
+        raise BenchError(f"the test register holds TEST = {found[0]}, TRIM = {found[1]}, "
+                         f"expected TEST = {test}, TRIM = {code}")
 
 
 def search_deck(header, netlist, code):
@@ -85,6 +107,7 @@ def search_deck(header, netlist, code):
         f"tran 0.1n {stop:.6g} 0 1n",
         f"meas tran iatest avg i(vatest) from={start:.6g} to={stop:.6g}",
         f"echo \"{MARK} atest_a = $&iatest\"",
+        *_register_readback(stop),
         ".endc",
         ".end",
     ]
@@ -104,12 +127,13 @@ def pattern_deck(header, netlist, sequence):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"save i(v.xlas.vlsense) v(xdut.xcore.a) {VDSAT}",
+        f"save i(v.xlas.vlsense) v(xdut.xcore.a) {VDSAT} " + " ".join(f"v({line})" for line in LINES),
         f"tran 2p {stream.stop_s:.6g} 0 10p",
         f"meas tran va avg v(xdut.xcore.a) from={window[0]:.6g} to={window[1]:.6g}",
         f"meas tran vdsat avg {VDSAT} from={window[0]:.6g} to={window[1]:.6g}",
         f"echo \"{MARK} a_v = $&va\"",
         f"echo \"{MARK} vdsat_v = $&vdsat\"",
+        *_register_readback(stream.stop_s),
         "let i_laser = i(v.xlas.vlsense)",
         "wrdata wave.txt i_laser",
         ".endc",
@@ -140,6 +164,10 @@ def parse_marked(text, names):
 def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
+    if VVP.is_file():
+        (folder / VVP.name).write_bytes(VVP.read_bytes())
     (folder / f"{name}.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
@@ -161,10 +189,14 @@ def run_ngspice(folder, name, deck):
 # ---------------------------------------------------------------- procedure
 
 def procedure(header, netlist, folder):
+    readback = [f"{line}_v" for line in LINES]
+
     def measure(code):
         log = run_ngspice(folder / f"search_{code:02d}", "step", search_deck(header, netlist, code))
+        values = parse_marked(log, ["atest_a"] + readback)
+        check_register(values, TESTER_VDD, 1, code)
         # the tester's source delivers a negative current while the replica sinks
-        return -parse_marked(log, ["atest_a"])["atest_a"]
+        return -values["atest_a"]
 
     result = search(measure, TARGET_A)
     code = result.code
@@ -174,12 +206,18 @@ def procedure(header, netlist, folder):
     decks = {"test_mode": pattern_deck(header, netlist, test_mode),
              "normal_mode": pattern_deck(header, netlist, normal_mode)}
 
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise BenchError("SIGNOFF_VDD is not a positive number")
+
     def final(name):
         text, stream = decks[name]
         run = folder / name
         log = run_ngspice(run, "run", text)
+        values = parse_marked(log, ["a_v", "vdsat_v"] + readback)
+        check_register(values, vdd, 1 if name == "test_mode" else 0, code)
         wave = read_waveform(run / "wave.txt", required=(LASER,))
-        return imod_ma(measure_levels(wave, stream)), parse_marked(log, ["a_v", "vdsat_v"])
+        return imod_ma(measure_levels(wave, stream)), values
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         test_future = pool.submit(final, "test_mode")
@@ -204,9 +242,8 @@ def main():
     if missing:
         print(f"sortail.trimbench: {', '.join(missing)} not set", file=sys.stderr)
         return 2
-    vvp = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
-    if not vvp.is_file():
-        print(f"sortail.trimbench: {vvp} is missing, run make rtl", file=sys.stderr)
+    if not VVP.is_file():
+        print(f"sortail.trimbench: {VVP} is missing, run make rtl", file=sys.stderr)
         return 2
     try:
         found = procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
