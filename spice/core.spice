@@ -5,42 +5,42 @@
 .subckt core OUT OUTB GP GN VH VGT SNS XREF VSS
 
 * ---------------------------------------------------------------- switch pair
-* 300 um at minimum length holds the overdrive near 0.12 V at 8 mA and
+* 400 um at minimum length holds the overdrive near 0.1 V at 8 mA and
 * keeps node A as high as the ss, -20 C headroom chain allows.
-XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=300 l=0.15 nf=30
-+      ad=43.5 as=47.9 pd=329 ps=362
-XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=300 l=0.15 nf=30
-+      ad=43.5 as=47.9 pd=329 ps=362
+XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=30
++      ad=58 as=64 pd=438 ps=481
+XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=30
++      ad=58 as=64 pd=438 ps=481
 
 * ---------------------------------------------------------------- tail
-* Twenty units of 40 um at L = 0.25, 400 uA each. The low density keeps
+* Twenty units of 50 um at L = 0.25, 400 uA each. The low density keeps
 * Vdsat near 0.10 V at ss, -20 C, where node A sits near 0.23 V.
 * Separate instances, because copies made with m share one mismatch draw.
-XT1   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT2   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT3   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT4   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT5   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT6   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT7   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT8   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT9   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT10  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT11  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT12  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT13  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT14  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT15  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT16  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT17  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT18  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XT1   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT2   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT3   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT4   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT5   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT6   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT7   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT8   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT9   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT10  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT11  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT12  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT13  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT14  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT15  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT16  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT17  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT18  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 
 * ---------------------------------------------------------------- divider
 * Each unit is 10 k from VGT to TG and 30 k from TG to A (k = 0.25). An
 * ohmic divider fast enough alone would need about 60 ohm in all and 10 mA
-* of DC current on the 1 pF tail gate, so a speed-up capacitor is placed
+* of DC current on the 1.2 pF tail gate, so a speed-up capacitor is placed
 * across each bottom resistor. With the tail's own Cgd it matches the top
 * resistor's time constant, so the share of A reaching TG is 0.25 at DC
 * and at the dip alike.
@@ -108,9 +108,9 @@ XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
 * divider unit, biased at every moment. Its drain SNS goes to the mux.
-XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
-+      ad=2.2 as=4.4 pd=17.2 ps=34.4
-XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
++      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -120,9 +120,9 @@ XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * XREF, so its switch current, not its tail current, is what the mirror
 * loop holds. The divider current then cancels in the ratio, and the sense
 * replica's drain level never reaches the bias.
-XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=15 l=0.15 nf=2
-+      ad=2.2 as=4.4 pd=17.2 ps=34.4
-XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
++      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -2,7 +2,7 @@
 * predriver.spice    resistor-loaded CML predriver and VBN bias
 * ---------------------------------------------------------------------------
 
-.subckt predriver VDD VSS DINP DINN VBN PDP PDN itail=1.2m
+.subckt predriver VDD VSS DINP DINN VBN PDP PDN itail=1.8m
 
 * bias diode
 * 10 um at 100 uA: 10 uA/um, the density every VBN mirror copies at L = 0.5
@@ -23,10 +23,10 @@ XMT    CS   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={10*itail/100u} l=0.5 nf=8
 +      pd={10*itail/100u+8} ps={10*itail/100u+10}
 
 * loads
-* 208 ohm (4.2 squares of 49.6 ohm) gives 0.25 V of swing at 1.2 mA.
+* 139 ohm (2.8 squares of 49.6 ohm) gives 0.25 V of swing at 1.8 mA.
 * A larger swing steepens the edges but raises overshoot past 8 percent.
-XRLP   VDD  PDP  sky130_fd_pr__res_generic_po w=3 l=12.6
-XRLN   VDD  PDN  sky130_fd_pr__res_generic_po w=3 l=12.6
+XRLP   VDD  PDP  sky130_fd_pr__res_generic_po w=4.5 l=12.6
+XRLN   VDD  PDN  sky130_fd_pr__res_generic_po w=4.5 l=12.6
 
 * wire loads
 CWP    PDP  VSS  12f
