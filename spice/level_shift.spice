@@ -49,11 +49,11 @@ CWVH   VH   VSS  10f
 XCVH   VH   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate damping
-* 74 ohm (1.5 squares) between each follower and its switch gate. The
+* 87 ohm (1.75 squares) between each follower and its switch gate. The
 * follower's output is inductive because the predriver's 139 ohm is far
 * above 1/gm, and without this the gates ring 40 mV above their level and
 * the tail passes the ringing on as laser overshoot.
-XRSP   GPF  GP   sky130_fd_pr__res_generic_po w=4 l=6
-XRSN   GNF  GN   sky130_fd_pr__res_generic_po w=4 l=6
+XRSP   GPF  GP   sky130_fd_pr__res_generic_po w=4 l=7
+XRSN   GNF  GN   sky130_fd_pr__res_generic_po w=4 l=7
 
 .ends level_shift
