@@ -5,15 +5,16 @@
 .subckt mirror_dac VDD VSS IREF BUFIN VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * ---------------------------------------------------------------- VGT buffer
-* Body on the source in its own p-well, so IREF stays below VDD - 0.2 V at
-* ss, 1.71 V. It supplies every divider's DC current and the sink lets it
-* absorb a reversed one.
+* Body on the source in its own p-well, and 200 um wide at about 4 uA/um, so
+* the IREF node stays near VDD - 0.2 V at ss, 1.71 V, -20 C, where the
+* reference source still needs room. It supplies every divider's DC current
+* and the sink lets it absorb a reversed one.
 * Its gate is the port BUFIN, tied to IREF at the top level, so that the
 * loop bench can break the loop there.
-XBUF   VDD  BUFIN VGT VGT  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.5 nf=5
-+      ad=7.25 as=8.7 pd=60 ps=72
-* p-well junction, 80 um2 as a fixed 32 fF, as in level_shift
-CDWB   VGT  VDD  32f
+XBUF   VDD  BUFIN VGT VGT  sky130_fd_pr__nfet_01v8_lvt  w=200 l=0.5 nf=10
++      ad=29 as=32 pd=220 ps=242
+* p-well junction, 300 um2 as a fixed 100 fF, as in level_shift
+CDWB   VGT  VDD  100f
 XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
 +      ad=7.25 as=8.7 pd=60 ps=72
 

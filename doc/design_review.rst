@@ -1,0 +1,131 @@
+==========================
+sortail design review
+==========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, and again after the first circuit
+changed it. Each row gives the failing case, its severity, the fix (or the
+reason for none) and the run that covers it. Rows R1 to R11 come from the
+first review of the plan, rows C1 to C4 from a second reading of the plan, and
+rows N1 onwards from the review of the changed plan (a bias replica in the
+core, a compensated divider and the sizes of the first circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - At ss, 1.71 V, -20 C the lvt threshold, body effect and cold leave
+       node A at 0 to 0.2 V, below the 0.35 V a 0.25 V Vdsat and 100 mV of
+       margin need.
+     - blocks
+     - Followers in isolated p-wells with the body on the source, wide
+       low-density followers, switch and tail units (600, 400 and 50 um).
+       A reaches only about 0.23 V, so the tail's Vdsat was brought to
+       0.10 V (design notes, section 1).
+     - sense bench DC levels at every corner; tail_headroom (trim, ss_cold)
+   * - R2
+     - The dividers' DC current loads the 0.4 mA mirror line and the
+       modulation current collapses to about 4 mA.
+     - blocks
+     - A source follower from the bias replica's drain drives VGT and
+       supplies every divider.
+     - loop bench at every corner; imod_trimmed
+   * - R3
+     - The divider passes A's DC level, so the current follows VDD,
+       process and temperature beyond the trim's reach.
+     - blocks
+     - The bias replica carries the same divider term as the tail, so it
+       cancels in the ratio.
+     - untrimmed and imod_trimmed rows over corners
+   * - R4
+     - With SNS floating in normal mode the replica's divider draws more
+       current, so a part trimmed in test mode delivers 7.3 to 7.5 mA.
+     - misses a row
+     - The mux steers SNS to VDD in normal mode, make-before-break, and
+       the sense replica no longer takes part in the bias (row N0).
+     - trim bench imod_ma against imod_test_ma
+   * - R5
+     - Tail unit and replica mismatch give a 36% chance that one of 30
+       samples leaves the 8% ratio window.
+     - likely misses a row
+     - Not closed in the first circuit. The tail units are 50 um by
+       0.25 um and each replica is one unit.
+     - sense_ratio_mismatch (30 samples); listed until the core is drawn
+   * - R6
+     - A 40 ps divider pole puts the tail dip after the crossover.
+     - margin risk
+     - A speed-up capacitor across each bottom resistor, because the
+       ohmic divider alone would need about 10 mA (design notes,
+       section 2). Dip depth and delay are printed.
+     - corner bench dip_pct and dip_delay_ps
+   * - R7
+     - The trim range is off centre and a plain binary search stops a
+       step short.
+     - misses a row
+     - IREF 500 uA, 5.5 uA steps, reset code 18, and a search that keeps
+       the nearer of the code found and its neighbour.
+     - trim bench code and residual_pct; tests/test_trim.py
+   * - R8
+     - A fixed 1.40 V on ATEST puts the replica drain away from the main
+       switch's drain.
+     - margin risk
+     - ATEST is forced at vlaser - 1.5 V.
+     - sense and trim benches
+   * - R9
+     - The headroom row judged at the reset code reads high where the
+       untrimmed current is low.
+     - false pass
+     - tail_headroom is taken after trim in normal mode.
+     - tail_headroom (trim, ss_cold)
+   * - R10
+     - The locked corners miss some worst cases (ff with res high, ff at
+       85 C at both supplies, a 1.71 V core with a 3.15 V anode).
+     - coverage
+     - The crossing runs are made before the corners are closed. They
+       were not run for the first circuit.
+     - listed until the crossing runs are recorded
+   * - R11
+     - The followers' edge budget was stated as an absolute edge.
+     - budget error
+     - The budget is the edge time the followers add.
+     - corner bench at every corner
+   * - C1
+     - The divider's DC current flows in the tail but not in the
+       reference, so code 18 gives 5.2 mA and code 0 only 7.1 mA.
+     - blocks
+     - IREF less the DAC current enters the switch drain of a bias
+       replica (switch, tail and divider units), so the divider current
+       cancels. Code 18 now gives 7.99 mA at tt.
+     - untrimmed row; trim bench at every corner
+   * - C2
+     - The divider current reverses at fast corners and a source-only
+       VGT follower cuts off.
+     - blocks
+     - The VGT follower has a 0.5 mA sink on VBN, so it sources and
+       sinks. With the first circuit's sizes the tail gate stays above A
+       at every locked corner, so the current does not reverse there.
+     - loop bench at ff_cold; trim bench imod_trimmed at ff_cold
+   * - C3
+     - Re-trimming at each corner hides the drift after the production
+       trim.
+     - misses a row
+     - The trim bench finds the code with the corner's process and
+       passives at 1.8 V and 27 C, then holds it and measures at the
+       corner's own supply and temperature.
+     - trim bench at every corner
+   * - C4
+     - The trim is lost at every reset and nothing says who restores it.
+     - misses a row
+     - The README states that the transceiver must store each part's
+       code and write it with TEST = 0 after every reset. The trim bench
+       resets the register after the search and writes the code again
+       before measuring.
+     - trim bench normal-mode run

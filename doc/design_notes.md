@@ -1,0 +1,162 @@
+# sortail design notes
+
+Each entry is a failure met while building the first circuit: what failed,
+its cause and its fix. Figures name the run that gave them. "Device sweep"
+means a one-off ngspice run of single devices on the kit's models, outside
+the benches.
+
+## 1. Headroom chain short of the planned budget
+
+**Failed.** The plan put node A at 0.41 V or more at ss, 1.71 V, -20 C, from a
+follower drop of at most 0.60 V and a switch drop of at most 0.70 V. A device
+sweep of a body-tied nfet_01v8_lvt follower at 4 mA and an nfet_01v8_lvt switch
+at 8 mA gave drops of 0.70 to 0.79 V and about 0.80 V, so A sat between 0.13
+and 0.26 V depending on the widths tried.
+
+**Cause.** The kit's nfet_01v8_lvt threshold at ss, -20 C is 0.647 V at
+L = 0.15 um and still 0.590 V at 0.25 um (constant-current threshold, device
+sweep). At the densities that keep the predriver's load small, each device
+adds 0.1 to 0.2 V of overdrive on top of that.
+
+**Fix.** The margin is taken from wide, low-density devices instead of the
+plan's chain: followers of 600 um at L = 0.25 um, a switch of 400 um and tail
+units of 50 um at L = 0.25 um, so that the tail's Vdsat falls to 0.097 V. The
+first sizes (400, 300 and 40 um) gave a tail margin of 77.9 mV at ss_cold in
+the trim bench, below the specification's 100 mV. With the wider devices it is
+129 mV (trim bench, ss_cold, schematic), still short of the plan's 150 mV
+design target. A stays near 0.23 V there rather than the planned 0.41 V. The
+chain's levels at every corner are in the sense bench's output (README,
+section 4).
+
+## 2. A 15 ps ohmic divider needs about 10 mA
+
+**Failed.** The plan asks for a divider time constant of at most 15 ps. The
+tail gate of 20 units of 40 um by 0.25 um has about 1.0 pF of gate
+capacitance (device sweep, Cgg at ss), so R_top in parallel with R_bot must
+be about 14 ohm, and with k = 0.25 the two in series about 57 ohm. With VGT
+some 0.3 to 0.9 V above A this draws 5 to 15 mA.
+
+**Cause.** A tail sized for matching and a low Vdsat has a large gate.
+
+**Fix.** Each divider unit is 10 kohm over 30 kohm (k = 0.25) of
+sky130_fd_pr__res_high_po, with an 18.5 fF MIM capacitor across the 30 kohm
+resistor. Together with the tail's own Cgd it matches the top resistor's time
+constant, so the share of A that reaches the tail gate is about 0.25 at DC
+and at the dip. The plan allows this speed-up capacitor where the ohmic
+divider alone cannot place the dip, and the README says so.
+
+## 3. Channel-length modulation of the reference
+
+**Failed.** The reference transistor of the plan (one tail unit, drain at
+about 1.4 V) carries 27% more current than a tail unit at the same gate
+voltage with its drain at A: 506 uA against 400 uA at 1.4 V and 0.42 V
+(device sweep, tt, 40 um by 0.25 um).
+
+**Cause.** L = 0.25 um, which the headroom chain needs, has strong
+channel-length modulation. The plan's 10% untrimmed budget cannot absorb it.
+
+**Fix.** A switch unit on VH cascodes the reference so that its drain sits at
+the replica's A level. Section 4 then turned this cascoded reference into the
+bias replica.
+
+## 4. Reference on the sense replica's tap
+
+**Failed.** With the reference's gate on TGR, the modulation current at code
+18 was 7.42 mA (corner bench, tt, schematic) against 8.02 mA intended, and it
+moved when the mux moved the sense replica's drain between VDD and ATEST.
+
+**Cause.** Two effects. The dividers' DC current flows through the tail but
+not through the switch, so the switch carries the tail current less about 2%.
+The sense replica's A node follows its own drain through the switch's DIBL,
+so TGR, and with it the whole bias, depended on where the mux put SNS.
+
+**Fix.** A bias replica (switch unit on VH, tail unit and divider unit) was
+added to the core. IREF less the DAC current flows into its switch drain, and
+the VGT buffer takes its gate from there. The mirror loop therefore holds the
+bias replica's switch current, the divider current cancels, and the sense
+replica no longer touches the bias. The modulation current at code 18 became
+7.81 mA (corner bench, tt), and imod_ma and imod_test_ma now agree within
+0.002% (trim bench, every corner).
+
+## 5. The kit's p-well diode stops the transient
+
+**Failed.** With sky130_fd_pr__model__parasitic__diode_pw2dn on the followers'
+sources, every transient stopped at t = 0 with "Timestep too small". A lone
+diode behind 100 ohm driven by a 0.5 V step failed the same way.
+
+**Cause.** The kit's diode model, under ngspice 45. It also warns that IKR is
+too small.
+
+**Fix.** Each p-well to deep n-well junction is entered as a fixed capacitor
+to VDD with the value that the same diode gives in an AC analysis at 0.6 to
+1.2 V of reverse bias (225 fF for a 600 um follower). The junction's variation
+with voltage is lost.
+
+## 6. Overshoot with the planned predriver swing
+
+**Failed.** With the predriver at 2.4 mA and 208 ohm (0.5 V swing), overshoot
+was 20.8% at tt (corner bench, schematic). At 1.2 mA it was 11.5%, and a
+bench variant with every divider's bottom end on VGT (constant tail) gave
+8.9% at the same drive, so the switched tail added overshoot.
+
+**Cause.** The followers' output is inductive, because the predriver's
+resistance is far above their 1/gm, and the switch gates rang about 40 mV
+above their level. Node A follows the gates, and the divider passes A's
+overshoot on to the tail as readily as its dip.
+
+**Fix.** An 87 ohm poly resistor between each follower and its switch gate
+damps the ringing, and the predriver swing is 0.25 V (1.8 mA into 139 ohm).
+Overshoot is now 6.6 to 6.8% at the slow corners (corner bench, ss_cold and
+ss_hot). The damping costs edge time, and the fall at ss_hot is 139 ps against
+150 ps, so the two limits are traded against each other here.
+
+## 7. The register's RTL path lost its capitals
+
+**Failed.** Benches run from a copy of the project in a folder with a capital
+letter in its name left TRIM and TEST undriven. ngspice printed only
+"mismatched XSPICE/co-simulator input counts: 4/0", and the trim search read
+no sense current.
+
+**Cause.** ngspice lowercases the d_cosim model's sim_args, so an absolute
+path with capitals names a file that does not exist.
+
+**Fix.** The decks give the compiled RTL by a relative path from their run
+folder, and the trim bench copies it beside each of its decks. Every bench now
+reads TRIM and TEST back from the buffer outputs and prints no figure unless
+they hold the expected code.
+
+## 8. Loop-gain formula divided by zero
+
+**Failed.** The loop bench's Middlebrook formula, run on a known two-pole
+loop (tests/cases/loop_known.cir), stopped with a division by zero.
+
+**Cause.** An ideal gate draws no forward current, so the current-injection
+ratio is infinite.
+
+**Fix.** The formula is multiplied through by the forward current, which
+leaves the voltage-injection ratio when the gate draws nothing. The known loop
+now reads within 1 degree of its analytic phase margin.
+
+## 9. Mirror loop phase margin
+
+**Failed.** With 7.4 pF on the bias replica's drain, the phase margin was 66
+to 69 degrees (loop bench, every corner), under the plan's 70-degree target.
+
+**Cause.** The replica tap's pole (about 7.5 kohm with the tail unit's gate)
+lies near 150 MHz, close to a 50 MHz unity-gain frequency.
+
+**Fix.** The dominant-pole capacitor is 10 pF. The margin is 67 to 70
+degrees with the final device sizes (loop bench, every corner), above the
+specification's 60 degrees but still short of 70 at some corners.
+
+## 10. No room for the reference source at ss, -20 C
+
+**Failed.** The bias replica's drain (the IREF pin) sat at 1.676 V with a
+1.71 V supply at ss_cold (sense bench, schematic), leaving 34 mV for the
+transceiver's reference source. The bench's ideal current source hid this.
+
+**Cause.** The 50 um VGT buffer ran at about 17 uA/um once it carried the
+dividers' current, so its gate-source drop was 0.78 V.
+
+**Fix.** The buffer is 200 um wide. The IREF pin now sits at 1.555 V there
+(sense bench, ss_cold), 155 mV below VDD.
