@@ -9,8 +9,11 @@ The plan was reviewed before design work, and again after the first circuit
 changed it. Each row gives the failing case, its severity, the fix (or the
 reason for none) and the run that covers it. Rows R1 to R11 come from the
 first review of the plan, rows C1 to C4 from a second reading of the plan, and
-rows N1 onwards from the review of the changed plan (a bias replica in the
-core, a compensated divider and the sizes of the first circuit).
+rows N1 to N8 from the review of the changed plan (a bias replica in the
+core, a compensated divider and the sizes of the first circuit). The second
+and third were made by reading the specification and the plan and by short
+simulations of sub-circuits built from the plan, not of the project's
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +53,7 @@ core, a compensated divider and the sizes of the first circuit).
        current, so a part trimmed in test mode delivers 7.3 to 7.5 mA.
      - misses a row
      - The mux steers SNS to VDD in normal mode, make-before-break, and
-       the sense replica no longer takes part in the bias (row N0).
+       the sense replica no longer takes part in the bias (row C1).
      - trim bench imod_ma against imod_test_ma
    * - R5
      - Tail unit and replica mismatch give a 36% chance that one of 30
@@ -129,3 +132,66 @@ core, a compensated divider and the sizes of the first circuit).
        resets the register after the search and writes the code again
        before measuring.
      - trim bench normal-mode run
+   * - N1
+     - The IREF node sits one buffer drop above VGT. At ss, 1.71 V, -20 C
+       a 50 um buffer carrying 0.9 mA puts it at 1.71 V or above, so a
+       real reference source delivers far less than 500 uA.
+     - blocks
+     - The VGT buffer is 200 um wide. The IREF node is at 1.555 V there
+       at code 18 (design notes, section 10). Code 0, where it is higher
+       still, was not run.
+     - sense bench x_v at every corner
+   * - N2
+     - The first sizes leave 82 to 88 mV of tail margin at ss_cold.
+     - misses a row
+     - Followers of 600 um, a 400 um switch and 50 um tail units. The
+       margin is 129 mV after trim.
+     - tail_headroom (trim, ss_cold)
+   * - N3
+     - The L = 0.15 um switch moves A with the cathode level, and the
+       divider passes a quarter of it on. Trimmed with a 2.85 V anode and
+       run with 3.15 V at ff, -20 C the current is 6.8% high.
+     - misses a row at a crossing
+     - Not fixed in the circuit. The trim bench trims with a 3.0 V anode
+       and measures with the corner's own anode (2.85 or 3.15 V), which
+       gave 7.71 to 8.11 mA. The 1.71 V core with a 3.15 V anode is one
+       of the crossing runs still to be made.
+     - trim bench at every corner; listed until the crossings are run
+   * - N4
+     - The off switch still carries 16 to 250 uA at 0.25 V of swing, and
+       the sense replica has no off partner, so the ratio error reaches
+       -6.3% at ff, 1.89 V, 85 C.
+     - margin risk
+     - Not fixed. The locked corners give -3.4% at worst. A replica of
+       the off switch is the likely fix once the corners are closed.
+     - sense_ratio over corners; listed
+   * - N5
+     - Overshoot above 8% at the slow corners, and the switched tail
+       gives no less overshoot than a constant tail at the same drive.
+     - misses a row
+     - The overshoot is fixed by damping the followers (design notes,
+       section 6). The comparison with a constant tail at equal overshoot
+       is not built yet.
+     - overshoot row at every corner; listed for the comparison
+   * - N6
+     - The 18.5 fF speed-up capacitor over-compensates the divider, so
+       0.32 to 0.34 of A reaches the tail gate above 1 GHz against 0.25
+       at DC, with a 0.5 ns settling step.
+     - budget error
+     - 11.4 fF, which with the tail's Cgd gives 0.25 from DC to 3 GHz
+       at tt (AC check of one unit).
+     - corner bench dip figures
+   * - N7
+     - The DAC's 0.55 um x 0.5 um unit gives 4.6 uA with 11.5% sigma, so
+       5 of 40 mismatch samples are not monotonic.
+     - budget error
+     - Each unit is four 2.8 um x 0.5 um devices in series (5.48 uA at
+       tt, 22 times the area). A DAC mismatch run was not made.
+     - trim bench residual_pct at every corner
+   * - N8
+     - Comparing test mode at the tester's conditions with normal mode
+       at the corner's conditions measures drift, not the mode change.
+     - coverage
+     - Already handled: the trim bench runs test mode and normal mode
+       with the same code at the corner's own conditions.
+     - trim bench imod_ma against imod_test_ma

@@ -41,9 +41,9 @@ XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 
 * Each unit is 10 k from VGT to TG and 30 k from TG to A (k = 0.25). An
 * ohmic divider fast enough alone would need about 60 ohm in all and 10 mA
 * of DC current on the 1.2 pF tail gate, so a speed-up capacitor is placed
-* across each bottom resistor. With the tail's own Cgd it matches the top
-* resistor's time constant, so the share of A reaching TG is 0.25 at DC
-* and at the dip alike.
+* across each bottom resistor. With the tail's own Cgd, 11.4 fF matches the
+* top resistor's time constant, so the share of A reaching TG is 0.25 at DC
+* and from 100 MHz to 3 GHz alike (AC check at tt, one unit).
 XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
@@ -84,26 +84,26 @@ XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
@@ -113,7 +113,7 @@ XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * ---------------------------------------------------------------- bias replica
 * The same three units again. IREF less the DAC current enters its drain
@@ -125,7 +125,7 @@ XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * ---------------------------------------------------------------- wire loads
 CWA    A    VSS  60f

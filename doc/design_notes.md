@@ -160,3 +160,26 @@ dividers' current, so its gate-source drop was 0.78 V.
 
 **Fix.** The buffer is 200 um wide. The IREF pin now sits at 1.555 V there
 (sense bench, ss_cold), 155 mV below VDD.
+
+## 11. Speed-up capacitor too large
+
+**Failed.** The 18.5 fF capacitor across each 30 kohm resistor passed 0.30
+of A to the tail gate above 1 GHz, against 0.25 at DC (AC check of one
+divider unit with a 50 um tail unit, tt).
+
+**Cause.** The tail unit's own Cgd already couples A to its gate, so the
+capacitor needed is smaller than R_top / R_bot times the gate capacitance.
+
+**Fix.** 11.4 fF (2.35 um square), which gives 0.25 from DC to 3 GHz in the
+same check.
+
+## 12. Narrow DAC unit
+
+**Failed.** The DAC's unit sink of 0.55 um x 0.5 um gave 4.98 uA instead of
+5.5 uA (device sweep, tt), and a review run found 11.5% of mismatch sigma and
+non-monotonic codes.
+
+**Cause.** The narrow-width effect at 0.55 um, and the unit's small area.
+
+**Fix.** Each unit is four 2.8 um x 0.5 um devices in series on VBN, which
+gives 5.48 uA (device sweep, tt) at 22 times the area.
