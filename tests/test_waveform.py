@@ -336,7 +336,18 @@ def test_idd_rejects_wrong_sign_and_missing_column():
 
 # ---------------------------------------------------------------- post command
 
-def write_wave(folder, times, columns):
+def register_columns(times, test, code, vdd=1.8):
+    """Buffer outputs of the test register holding TEST and TRIM."""
+    bits = [test] + [(code >> index) & 1 for index in reversed(range(5))]
+    names = ["v_test", "v_trim4", "v_trim3", "v_trim2", "v_trim1", "v_trim0"]
+    found = {"v_vdd": np.full(times.size, vdd)}
+    found.update({name: np.full(times.size, vdd * bit) for name, bit in zip(names, bits)})
+    return found
+
+
+def write_wave(folder, times, columns, register=(0, 18)):
+    if register is not None:
+        columns = {**columns, **register_columns(times, *register)}
     table = np.column_stack([times] + list(columns.values()))
     header = " ".join(["time"] + list(columns))
     np.savetxt(folder / "wave.txt", table, fmt="%.12e", header=header, comments=" ")
@@ -393,16 +404,33 @@ def test_post_typical(tmp_path, monkeypatch, capsys):
 
 
 def test_post_sense(tmp_path, monkeypatch, capsys):
-    stream = read_stream(ROOT / "benches/patterns/corner32.json")
+    stream = read_stream(ROOT / "benches/patterns/sense32.json")
     times = grid(stream, 2 * PS)
     write_wave(tmp_path, times, {"i_laser": laser(stream, times, high=LOW + 8.16e-3),
-                                 "i_sense": np.full(times.size, 0.4e-3)})
+                                 "i_sense": np.full(times.size, 0.4e-3)}, register=(1, 18))
     code, out, err = run_post("sense", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     found = parse(out)
     assert found["imod_ma"] == pytest.approx(8.16, rel=1e-6)
     assert found["sense_ua"] == pytest.approx(400, rel=1e-6)
     assert found["ratio_err_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("register", [(1, 18), (0, 17), (0, 19)])
+def test_post_fails_on_wrong_register_state(tmp_path, monkeypatch, capsys, register):
+    times = grid(TYPICAL, 2 * PS)
+    write_wave(tmp_path, times, typical_columns(times), register=register)
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "test register" in err
+
+
+def test_post_fails_on_undriven_register(tmp_path, monkeypatch, capsys):
+    times = grid(TYPICAL, 2 * PS)
+    columns = {**typical_columns(times), **register_columns(times, 0, 18)}
+    columns["v_trim2"] = np.full(times.size, 0.9)
+    write_wave(tmp_path, times, columns, register=None)
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "did not drive" in err
 
 
 def test_post_fails_without_run_folder(monkeypatch, capsys):

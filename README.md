@@ -48,33 +48,32 @@ model. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| Modulation current after trim (mA) | 7.52 to 8.48 | 7.83 | 7.77 | 7.71 | 8.11 | trim |
-| Rise, 10 to 90% (ps) | 150 (stretch 100) | 84.7 | 77.8 | 97.2 | 77.9 | corner |
-| Fall, 10 to 90% (ps) | 150 | 118.5 | 114.3 | 139.5 | 101.6 | corner |
-| Overshoot (%) | 8 | 5.49 | 6.81 | 6.61 | 4.58 | corner |
-| Sense ratio error before trim (%) | ±8 | -2.16 | 1.42 | -1.73 | -3.36 | sense |
-| Sense ratio error, 30 mismatch samples at tt (%) | ±8 | -6.93 to 1.16 | | | | sense |
-| Core supply current (mA) | 18 at tt | 12.05 | | | | typ |
-| Tail margin above Vdsat, trimmed (mV) | 100 at ss_cold | | 129.1 | | | trim |
-| Mirror loop phase margin (deg) | 60 | 69.0 | 67.3 | 69.9 | 69.1 | loop |
+| Modulation current after trim (mA) | 7.52 to 8.48 | 7.85 | 7.70 | 7.73 | 8.10 | trim |
+| Rise, 10 to 90% (ps) | 150 (stretch 100) | 82.8 | 74.0 | 93.7 | 78.1 | corner |
+| Fall, 10 to 90% (ps) | 150 | 118.9 | 114.9 | 139.8 | 101.8 | corner |
+| Overshoot (%) | 8 | 5.38 | 6.91 | 6.52 | 4.33 | corner |
+| Sense ratio error before trim (%) | ±8 | -2.14 | 1.29 | -1.77 | -3.42 | sense |
+| Sense ratio error, 30 mismatch samples at tt (%) | ±8 | -6.91 to 1.16 | | | | sense |
+| Core supply current (mA) | 18 at tt | 12.11 | | | | typ |
+| Tail margin above Vdsat, trimmed (mV) | 100 at ss_cold | | 130.1 | | | trim |
+| Mirror loop phase margin (deg) | 60 | 72.1 | 71.1 | 73.4 | 71.4 | loop |
 | PRBS7 bit errors | 0 at tt | 0 | | | | typ |
 | 32-bit pattern bit errors | 0 | 0 | 0 | 0 | 0 | corner |
-| Untrimmed modulation current, code 18 (mA) | reported | 8.00 | 8.05 | 8.00 | 8.21 | sense |
-| Untrimmed, 30 mismatch samples at tt (mA) | reported | 7.41 to 8.50 | | | | sense |
+| Untrimmed modulation current, code 18 (mA) | reported | 7.95 | 7.70 | 7.73 | 8.50 | sense |
+| Untrimmed, 30 mismatch samples at tt (mA) | reported | 7.57 to 8.24 | | | | sense |
 
-The mirror loop's phase margin after the VGT buffer was widened (section 5)
-is 68.8 degrees at ss_cold and 70.2 degrees at ff_cold (loop bench,
-schematic). The model rows, the register's bench and the flow rows are not
-measured yet (section 6).
+The model rows, the register's bench and the flow rows are not measured yet
+(section 6). The worst mismatch sample of the sense ratio, -6.91%, leaves
+little room against 8%, and design review rows R5 and N4 say why.
 
 The trim bench gives these further figures, each from the same run.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Code found at 1.8 V, 27 C | 20 | 22 | 22 | 19 |
-| Residual at the tester (%) | -0.08 | 0.34 | 0.34 | 0.06 |
-| Modulation current in test mode (mA) | 7.82 | 7.77 | 7.71 | 8.11 |
-| Change, test mode to normal mode (%) | 0.001 | 0.001 | 0.001 | 0.002 |
+| Code found at 1.8 V, 27 C, 3.0 V anode | 19 | 18 | 18 | 22 |
+| Residual at the tester (%) | 0.29 | 0.09 | 0.09 | -0.20 |
+| Modulation current in test mode (mA) | 7.85 | 7.70 | 7.73 | 8.10 |
+| Change, test mode to normal mode (%) | 0.0006 | 0.0004 | 0.0004 | 0.0012 |
 
 The corner bench prints the tail dip at each edge. Its depth is the fall of
 one tail unit's current below its settled value within one bit after the
@@ -83,8 +82,8 @@ minimum (worst edge of the pattern).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Tail dip depth (%) | 22.2 | 31.9 | 25.0 | 19.2 |
-| Tail dip delay (ps) | 8.8 | 10.8 | 12.6 | 6.9 |
+| Tail dip depth (%) | 20.3 | 30.0 | 23.5 | 16.9 |
+| Tail dip delay (ps) | 9.0 | 11.2 | 13.0 | 6.8 |
 
 The sense bench prints the headroom chain's DC levels, taken from the
 transient in a run of ones (the laser side on), in test mode at code 18.
@@ -93,9 +92,10 @@ transient in a run of ones (the laser side on), in test mode at code 18.
 |---|---|---|---|---|
 | VDD | 1.800 | 1.710 | 1.710 | 1.890 |
 | Switch gate high | 1.141 | 1.004 | 1.044 | 1.239 |
-| Node A | 0.418 | 0.223 | 0.286 | 0.572 |
-| Tail gate TG | 0.671 | 0.725 | 0.683 | 0.661 |
-| VGT | 0.755 | 0.892 | 0.816 | 0.690 |
+| Node A | 0.418 | 0.226 | 0.289 | 0.570 |
+| Tail gate TG | 0.671 | 0.721 | 0.680 | 0.663 |
+| VGT | 0.755 | 0.887 | 0.811 | 0.694 |
+| IREF pin (bias replica drain) | 1.354 | 1.548 | 1.419 | 1.280 |
 
 ![Laser current and tail current at every corner](doc/laser_current.png)
 
@@ -133,7 +133,7 @@ source and both reference currents belong to the testbenches.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | core supply |
 | DINP, DINN | input | CML, high at VDD, 0.4 V swing | data |
-| IREF | input | 500 uA into the pin, pin near 1.4 to 1.56 V | mirror reference, drain of the bias replica |
+| IREF | input | 500 uA into the pin, pin at 1.28 to 1.55 V | mirror reference, drain of the bias replica |
 | IBIAS | input | 100 uA into the pin | predriver, followers and DAC bias |
 | OUT | output | 1.25 to 1.75 V | laser cathode |
 | ATEST | analog | forced by the tester at vlaser - 1.5 V | sense current in test mode |
