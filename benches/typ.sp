@@ -9,18 +9,8 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
+.include benches/driver.spice
 .include benches/patterns/prbs7.spice
-
-* ngspice lowercases this path, so an absolute one fails on a root with
-* capitals. Run folders sit six levels below the root.
-.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["../../../../../../build/rtl/sortail_ctrl.vvp"]
-
-* ---------------------------------------------------------------- supplies and references
-VDD    vdd   0  {vdd}
-VLAS   anode 0  {vlaser}
-IREF   vdd   iref  500u
-IBIAS  vdd   ibias 100u
 
 * ---------------------------------------------------------------- test register
 * held idle after one reset, so TRIM = 18 and TEST = 0
@@ -32,11 +22,6 @@ RRST   rst_src rst_n 50
 RCSB   csb_src csb   50
 RSCK   sck_src sck   50
 RSDI   sdi_src sdi   50
-XREG   rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register
-
-* ---------------------------------------------------------------- driver and laser
-XDUT   vdd 0 dinp dinn iref ibias out atest trim0 trim1 trim2 trim3 trim4 test sortail
-XLAS   out anode 0 laser_load
 
 .control
 set num_threads=1
