@@ -63,7 +63,7 @@ SPICEINIT = """\
 set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
-set sourcepath = ( {root} )
+setcs sourcepath = ( {root} )
 """
 
 
