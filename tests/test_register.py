@@ -42,7 +42,7 @@ DECK = """\
 .param vdd={vdd}
 .include benches/register.spice
 .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
++ sim_args=["sortail_ctrl.vvp"]
 
 vvdd vdd 0 {{vdd}}
 xregister rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register
@@ -104,7 +104,7 @@ def waves(tmp_path_factory):
     ngspice = tool("ngspice")
 
     # The run folder sits deep under a scratch root, as in a sign-off run,
-    # and the deck reaches the project only through $ROOT and sourcepath.
+    # and the deck reaches the project only through sourcepath.
     run = tmp_path_factory.mktemp("register") / RUN_DIR
     run.mkdir(parents=True)
     lines, end = serial_sources(SEQUENCE, PERIOD, EDGE, vdd="vdd")
@@ -115,7 +115,10 @@ def waves(tmp_path_factory):
         stop=f"{end + 2 * SETTLE:.6g}",
         vectors=" ".join(f"v({name})" for name in OUTPUTS),
     )
-    (run / "register.sp").write_text(deck.replace("$ROOT", str(ROOT)))
+    (run / "register.sp").write_text(deck)
+
+    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
+    (run / "sortail_ctrl.vvp").write_bytes((ROOT / "build" / "rtl" / "sortail_ctrl.vvp").read_bytes())
     (run / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     result = subprocess.run([ngspice, "-b", "register.sp"], cwd=run,
