@@ -48,6 +48,7 @@ signoff: setup rtl
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
+	    cat build/signoff/$$(basename $$config .toml)/spec/table.md || exit 1; \
 	done
 
 test: pytest signoff
