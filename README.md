@@ -36,7 +36,7 @@ because every bias comes from IREF or IBIAS, so no start-up row applies.
 Each divider unit has a speed-up capacitor across its bottom resistor. An
 ohmic divider fast enough on its own would need about 60 ohm in all and some
 10 mA of DC current on the 1.2 pF tail gate, so the capacitor sets the share
-of the dip that reaches the tail gate (doc/design_notes.md, section 2).
+of the dip that reaches the tail gate (sortail design notes, section 2).
 
 ## 2. Results
 
@@ -181,5 +181,5 @@ Everything below stands in signoff/pending, which `signoff run` prints.
 - The corner crossings (ss with res low, ff with res high, ff at 85 C at both
   supplies, 1.71 V with a 3.15 V anode) were not run.
 
-Design failures met on the way are in doc/design_notes.md, and the review of
-the plan is in doc/design_review.rst.
+Design failures met on the way are kept in the sortail design notes, and the
+findings of the plan's reviews in the sortail design review, both under doc/.
