@@ -2,10 +2,8 @@
 * benches/driver.spice    driver, register, references and laser
 * ---------------------------------------------------------------------------
 
-* ngspice lowercases this path, so an absolute one fails on a root with
-* capitals. Run folders sit six levels below the root.
-.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["../../../../../../build/rtl/sortail_ctrl.vvp"]
+* The d_cosim model card sortail_ctrl comes from the including deck, because
+* the path of the compiled RTL depends on where the deck runs.
 
 * supplies and references
 VDD    vdd   0  {vdd}

@@ -9,6 +9,7 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
+.include benches/register_model.spice
 .include benches/driver.spice
 .include benches/patterns/sense32.spice
 .include benches/patterns/sense_frames.spice
@@ -25,7 +26,8 @@ save v(xdut.gp) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(te
 + i(vatest) i(v.xlas.vlsense) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 2p 148n 0 10p
 
-* headroom chain in the first five-bit run of ones of the judged pass
+* headroom chain in the first five-bit run of ones of the judged pass, which
+* starts at bit 36 of sense32 (120 ns + 36 x 400 ps)
 meas tran vdd_v       avg v(vdd)          from=135.6n to=136.3n
 meas tran gate_high_v avg v(xdut.gp)      from=135.6n to=136.3n
 meas tran a_v         avg v(xdut.xcore.a) from=135.6n to=136.3n

@@ -9,19 +9,10 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
+.include benches/register_model.spice
 .include benches/driver.spice
+.include benches/register_idle.spice
 .include benches/patterns/prbs7.spice
-
-* ---------------------------------------------------------------- test register
-* held idle after one reset, so TRIM = 18 and TEST = 0
-VRST   rst_src 0  pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1.2n 0 1.3n {vdd})
-VCSB   csb_src 0  {vdd}
-VSCK   sck_src 0  0
-VSDI   sdi_src 0  0
-RRST   rst_src rst_n 50
-RCSB   csb_src csb   50
-RSCK   sck_src sck   50
-RSDI   sdi_src sdi   50
 
 .control
 set num_threads=1

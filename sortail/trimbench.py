@@ -61,14 +61,8 @@ def _circuit(header, netlist, tester):
         f".include {ROOT / 'benches' / 'register.spice'}",
         ".model sortail_ctrl d_cosim simulation=\"ivlng\" delay=100p",
         f"+ sim_args=[\"{VVP.name}\"]",
-        "VDD    vdd   0  {vdd}",
-        "VLAS   anode 0  {vlaser}",
-        "IREF   vdd   iref  500u",
-        "IBIAS  vdd   ibias 100u",
+        f".include {ROOT / 'benches' / 'driver.spice'}",
         f"VATEST atest 0  {{vlaser-{ATEST_DROP}}}",
-        "XREG   rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register",
-        "XDUT   vdd 0 dinp dinn iref ibias out atest trim0 trim1 trim2 trim3 trim4 test sortail",
-        "XLAS   out anode 0 laser_load",
     ]
     return lines
 

@@ -5,7 +5,7 @@
 .subckt atest_mux VDD VSS TEST SNS ATEST
 
 * ---------------------------------------------------------------- delayed copy of TEST
-* Four inverters give TESTD, about 100 ps behind TEST.
+* Four inverters give TESTD, about 135 ps behind TEST at tt.
 XI1P   T1   TEST VDD  VDD  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N   T1   TEST VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XI2P   T2   T1   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,8 +33,10 @@ XO1N   GAT  TEST VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15
 XO2N   GAT  TESTD VSS VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- pass devices
-* 20 um pfets: about 60 ohm at 0.4 mA with SNS near 1.5 V, against 250 ohm
-* allowed.
+* 20 um pfets, 247 ohm at 0.4 mA at tt, so the ATEST path drops the 0.1 V
+* that the tester's vlaser - 1.5 V setting assumes and SNS sits near the
+* cathode's on-level. A wider pfet lifts SNS and, through the replica's
+* DIBL, moves the sense ratio 1.4% further from zero at tt.
 XPV    SNS  GVDD VDD  VDD  sky130_fd_pr__pfet_01v8  w=20  l=0.15 nf=4
 +      ad=2.9 as=4.35 pd=22.3 ps=33.5
 XPA    ATEST GAT SNS  VDD  sky130_fd_pr__pfet_01v8  w=20  l=0.15 nf=4

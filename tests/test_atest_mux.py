@@ -26,7 +26,7 @@ def run_mux(tmp_path):
     done = subprocess.run(["ngspice", "-b", "mux.sp"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=300)
     found = dict(re.findall(r"^mux (\w+) = (\S+)$", done.stdout, re.M))
-    assert set(found) == {"sns_min", "sns_test", "sns_normal"}, done.stdout[-2000:]
+    assert set(found) == {"sns_min", "sns_test", "sns_normal", "ron_ohm"}, done.stdout[-2000:]
     return {name: float(value) for name, value in found.items()}
 
 
@@ -38,3 +38,8 @@ def test_sense_never_floats_and_lands_on_each_side(tmp_path):
     assert levels["sns_normal"] > 1.7
     # both paths open at once would pull SNS far below either level
     assert levels["sns_min"] > 1.3
+
+
+def test_atest_path_resistance(tmp_path):
+    # design budget for the mux at 0.4 mA
+    assert 0 < run_mux(tmp_path)["ron_ohm"] <= 250

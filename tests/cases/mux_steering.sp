@@ -13,8 +13,12 @@ tran 5p 25n
 meas tran sns_min min v(sns) from=1n to=25n
 meas tran sns_test avg v(sns) from=12n to=14n
 meas tran sns_normal avg v(sns) from=22n to=24n
+let drop = v(atest) - v(sns)
+meas tran drop_test avg drop from=12n to=14n
+let ron = drop_test / 400u
 echo "mux sns_min = $&sns_min"
 echo "mux sns_test = $&sns_test"
 echo "mux sns_normal = $&sns_normal"
+echo "mux ron_ohm = $&ron"
 .endc
 .end

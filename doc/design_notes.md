@@ -183,3 +183,18 @@ non-monotonic codes.
 
 **Fix.** Each unit is four 2.8 um x 0.5 um devices in series on VBN, which
 gives 5.48 uA (device sweep, tt) at 22 times the area.
+
+## 13. Mux resistance over its budget at the slow corners
+
+**Failed.** The ATEST pfet of 20 um measures 247 ohm at 0.4 mA at tt, 361
+ohm at ss, 85 C and 510 ohm at ss, -20 C (mux deck of tests/cases, ATEST at
+vlaser - 1.5 V), against the plan's 250 ohm.
+
+**Cause.** With SNS near 1.4 V and its body on VDD the pfet has little
+overdrive, and less still at ss and cold.
+
+**Fix.** None yet. An 80 um pfet gives 57 ohm at tt, but it lifts SNS by
+0.08 V, and the replica's DIBL then moved the sense ratio from -2.1% to -3.6%
+at tt (sense bench, tt), because the tester's vlaser - 1.5 V setting assumes a
+0.1 V mux drop. The mux drop and the tester's ATEST level must be chosen
+together when the corners are closed.
