@@ -6,11 +6,12 @@
 
 * ---------------------------------------------------------------- switch pair
 * 400 um at minimum length holds the overdrive near 0.1 V at 8 mA and
-* keeps node A as high as the ss, -20 C headroom chain allows.
-XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=30
-+      ad=58 as=64 pd=438 ps=481
-XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=30
-+      ad=58 as=64 pd=438 ps=481
+* keeps node A as high as the ss, -20 C headroom chain allows. Fingers of
+* 10 um, the replica switch's own, so the replicas sit among them.
+XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=40
++      ad=58 as=63 pd=412 ps=433
+XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=40
++      ad=58 as=63 pd=412 ps=433
 
 * ---------------------------------------------------------------- tail
 * Twenty units of 50 um at L = 0.25, 400 uA each. The low density keeps
@@ -126,17 +127,5 @@ XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-
-* ---------------------------------------------------------------- wire loads
-CWA    A    VSS  60f
-CWTG   TG   VSS  40f
-CWO    OUT  VSS  30f
-CWOB   OUTB VSS  20f
-CWAR   AR   VSS  5f
-CWTGR  TGR  VSS  10f
-CWAB   AB   VSS  5f
-CWTGB  TGB  VSS  10f
-CWXR   XREF VSS  10f
-CWVGT  VGT  VSS  40f
 
 .ends core

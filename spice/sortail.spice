@@ -19,8 +19,9 @@ CWPDP  PDP  VSS  15f
 CWPDN  PDN  VSS  15f
 CWGP   GP   VSS  30f
 CWGN   GN   VSS  30f
-CWOB   OUTB VSS  20f
-CWVGT  VGT  VSS  30f
+CWOUT  OUT  VSS  30f
+CWOB   OUTB VSS  40f
+CWVGT  VGT  VSS  70f
 CWIREF IREF VSS  20f
 CWSNS  SNS  VSS  20f
 
