@@ -14,107 +14,109 @@ XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=40
 +      ad=58 as=63 pd=412 ps=433
 
 * ---------------------------------------------------------------- tail
-* Twenty units of 50 um at L = 0.25, 400 uA each. The low density keeps
-* Vdsat near 0.10 V at ss, -20 C, where node A sits near 0.23 V.
+* Twenty units of 70 um at L = 0.35, 400 uA each, Vdsat near 0.11 V for
+* the ss, -20 C margin. Twice the area of a 50 um x 0.25 um unit, because
+* the sense replica's tail unit carried most of the ratio's mismatch.
 * Separate instances, because copies made with m share one mismatch draw.
-XT1   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT2   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT3   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT4   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT5   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT6   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT7   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT8   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT9   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT10  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT11  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT12  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT13  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT14  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT15  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT16  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT17  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT18  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
+XT1   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT2   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT3   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT4   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT5   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT6   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT7   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT8   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT9   A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT10  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT11  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT12  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT13  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT14  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT15  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT16  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT17  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT18  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 
 * ---------------------------------------------------------------- divider
-* Each unit is 10 k from VGT to TG and 30 k from TG to A (k = 0.25). An
-* ohmic divider fast enough alone would need about 60 ohm in all and 10 mA
-* of DC current on the 1.2 pF tail gate, so a speed-up capacitor is placed
-* across each bottom resistor. With the tail's own Cgd, 11.4 fF matches the
-* top resistor's time constant, so the share of A reaching TG is 0.25 at DC
-* and from 100 MHz to 3 GHz alike (AC check at tt, one unit).
-XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT4   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT5   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT6   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT7   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT8   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT9   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT10  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT11  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT12  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT13  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT14  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT15  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT16  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT17  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT18  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT19  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRT20  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRB1   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB2   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB3   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB4   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB5   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB6   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB7   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB8   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB9   TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB10  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB11  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB12  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB13  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB14  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB15  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB16  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+* Each unit is 10.7 k from VGT to TG and 32.1 k from TG to A (k = 0.25),
+* 0.69 um wide so that the replica's divider adds little mismatch. An ohmic
+* divider fast enough alone would need about 60 ohm in all and 10 mA of DC
+* current on the tail gate, so a speed-up capacitor is placed across each
+* bottom resistor. With the tail's own Cgd, 3.6 um square matches the top
+* resistor's time constant, so the share of A reaching TG is 0.25 from DC to
+* 10 GHz within 2% (AC check at tt, one unit).
+XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT4   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT5   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT6   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT7   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT8   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT9   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT10  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT11  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT12  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT13  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT14  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT15  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT16  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT17  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT18  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT19  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRT20  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRB1   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB2   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB3   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB4   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB5   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB6   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB7   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB8   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB9   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB10  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB11  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB12  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB13  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB14  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB15  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB16  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
 * divider unit, biased at every moment. Its drain SNS goes to the mux.
 XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 +      ad=2.9 as=5.8 pd=21.2 ps=42.4
-XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ---------------------------------------------------------------- bias replica
 * The same three units again. IREF less the DAC current enters its drain
@@ -123,9 +125,9 @@ XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 * replica's drain level never reaches the bias.
 XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 +      ad=2.9 as=5.8 pd=21.2 ps=42.4
-XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
-XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
-XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
+XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
+XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
+XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 .ends core
