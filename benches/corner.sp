@@ -19,19 +19,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xdut.gp) v(xdut.gn) i(vdd) i(v.xlas.vlsense) v(vdd) v(test)
+save v(xdut.gp) v(xdut.gn) v(xdut.xcore.tg) i(v.xlas.vlsense) v(vdd) v(test)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2p 28n 0 4p
 let i_laser = i(v.xlas.vlsense)
-let i_tail_unit = @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[id]
+let v_tg = v(xdut.xcore.tg)
 let v_gp = v(xdut.gp)
 let v_gn = v(xdut.gn)
-let i_vdd = -i(vdd)
-let i_off = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_sense = @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 let v_vdd = v(vdd)
 let v_test = v(test)
 let v_trim4 = v(trim4)
@@ -39,6 +33,6 @@ let v_trim3 = v(trim3)
 let v_trim2 = v(trim2)
 let v_trim1 = v(trim1)
 let v_trim0 = v(trim0)
-wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser i_tail_unit v_gp v_gn i_vdd i_off i_sense
+wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser v_tg v_gp v_gn
 .endc
 .end

@@ -35,6 +35,8 @@ meas tran tg_v        avg v(xdut.xcore.tg) from=135.6n to=136.3n
 meas tran vgt_v       avg v(xdut.vgt)     from=135.6n to=136.3n
 meas tran x_v         avg v(iref)         from=135.6n to=136.3n
 meas tran test_v      avg v(test)         from=135.6n to=136.3n
+let iref_room = 1e3*(vdd_v - x_v)
+echo "iref_room_mv = $&iref_room"
 
 let i_laser = i(v.xlas.vlsense)
 let i_sense = -i(vatest)

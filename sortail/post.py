@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .patterns import PATTERN_DIR, PatternError, read_stream
-from .waveform import (LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_UNIT, GATE_N, GATE_P,
+from .waveform import (LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE, GATE_N, GATE_P,
                        WaveformError, bit_errors, edge_times_ps, idd_ma, imod_ma,
                        judged_span, measure_levels, overshoot_pct, read_waveform, tail_dip)
 
@@ -17,12 +17,12 @@ from .waveform import (LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_UNIT, GATE_N, GATE_P
 
 WAVE_FILE   = "wave.txt"
 RUN_DIR     = "SIGNOFF_DIR"
-IDD_LESS    = (OFF_SIDE, SENSE)
+IDD_LESS    = (OFF_SIDE,)   # the laser side draws from the anode rail, not VDD
 SENSE_RATIO = 20.0          # modulation current over sense current, 8 mA / 400 uA
 
 BENCHES = {
-    "typ":    ("prbs7",    (LASER, SUPPLY, OFF_SIDE, SENSE)),
-    "corner": ("corner32", (LASER, TAIL_UNIT, GATE_P, GATE_N)),
+    "typ":    ("prbs7",    (LASER, SUPPLY, OFF_SIDE)),
+    "corner": ("corner32", (LASER, TAIL_GATE, GATE_P, GATE_N)),
     "sense":  ("sense32",  (LASER, SENSE)),
 }
 
@@ -60,13 +60,13 @@ def figures(bench, wave, stream):
 
     if bench == "corner":
         rise, fall = edge_times_ps(wave, stream, levels)
-        dip, delay = tail_dip(wave, stream, levels)
+        dip, delay = tail_dip(wave, stream, levels, tail=TAIL_GATE, relative=False)
         found["bit_errors"] = bit_errors(wave, stream, levels)
         found["rise_ps"] = rise
         found["fall_ps"] = fall
         found["overshoot_pct"] = overshoot_pct(wave, stream, levels)
         found["imod_ma"] = imod_ma(levels)
-        found["dip_pct"] = dip
+        found["dip_mv"] = 1e3 * dip
         found["dip_delay_ps"] = delay
 
     elif bench == "typ":

@@ -18,10 +18,11 @@ from .patterns import runs
 TIME      = "time"          # s
 LASER     = "i_laser"       # A, in the laser's 20 ohm, positive when the driver sinks
 TAIL_UNIT = "i_tail_unit"   # A, drain current of one tail unit, positive
+TAIL_GATE = "v_tg"          # V, gate of the main tail
 GATE_P    = "v_gp"          # V, switch gate on the laser side
 GATE_N    = "v_gn"          # V, switch gate on the off side
 SUPPLY    = "i_vdd"         # A, delivered by the core supply
-OFF_SIDE  = "i_off"         # A, drain current of the off-side switch
+OFF_SIDE  = "i_off"         # A, in the off side's return resistor
 SENSE     = "i_sense"       # A, sense branch current
 
 # ---------------------------------------------------------------- definitions
@@ -312,10 +313,11 @@ def overshoot_pct(wave, stream, levels, column=LASER):
     return 100 * max(above, below) / levels.step
 
 
-def tail_dip(wave, stream, levels, tail=TAIL_UNIT, gate_p=GATE_P, gate_n=GATE_N):
-    """Deepest tail-current dip in %, and the longest delay to a dip minimum in ps.
+def tail_dip(wave, stream, levels, tail=TAIL_UNIT, gate_p=GATE_P, gate_n=GATE_N, relative=True):
+    """Deepest tail dip, and the longest delay to a dip minimum in ps.
 
-    A positive dip is a fall below the settled tail current. Each data edge is
+    A positive dip is a fall below the settled level of the tail column, in %
+    of that level, or with relative=False in the column's own unit. Each data edge is
     paired with the first crossing of the two gate voltages from the start of
     its input ramp to one UI after its boundary. The minimum is sought for one
     UI after the crossing, but only up to halfway to the next edge's crossing.
@@ -353,7 +355,9 @@ def tail_dip(wave, stream, levels, tail=TAIL_UNIT, gate_p=GATE_P, gate_n=GATE_N)
 
         times, values = wave.segment(tail, crossing, stop)
         lowest = int(np.argmin(values))
-        dip = 100 * (settled - values[lowest]) / settled
+        dip = settled - values[lowest]
+        if relative:
+            dip *= 100 / settled
         delay = (times[lowest] - crossing) * 1e12
         deepest = dip if deepest is None else max(deepest, dip)
         longest = delay if longest is None else max(longest, delay)
