@@ -240,6 +240,7 @@ def test_overshoot_below_low_level_counts():
 
 GATE_DELAY = 50 * PS
 TAIL = 1e-3
+TAIL_GATE = 0.6
 
 
 def corner_columns(stream, times, dips=None, **laser_options):
@@ -256,6 +257,7 @@ def corner_columns(stream, times, dips=None, **laser_options):
     return {
         "i_laser":     laser(stream, times, **laser_options),
         "i_tail_unit": tail,
+        "v_tg":        TAIL_GATE * tail / TAIL,
         "v_gp":        1.2 + 0.2 * state,
         "v_gn":        1.2 - 0.2 * state,
     }
@@ -274,6 +276,16 @@ def test_tail_dip_deepest_and_longest(order):
     dip, delay = tail_dip(wave, CORNER, measure_levels(wave, CORNER))
     assert dip == pytest.approx(25.0, abs=1e-6)
     assert delay == pytest.approx(70.0, abs=0.01)
+
+
+def test_tail_gate_dip_in_volts():
+    rising = edges(CORNER, bit=1)
+    dips = {rising[2]: (0.10, 30 * PS)}
+    times = grid(CORNER)
+    wave = wave_of(times, **corner_columns(CORNER, times, dips))
+    dip, delay = tail_dip(wave, CORNER, measure_levels(wave, CORNER), tail="v_tg", relative=False)
+    assert dip == pytest.approx(0.06, abs=1e-9)
+    assert delay == pytest.approx(40.0, abs=0.01)
 
 
 def test_next_dip_is_not_taken_after_isolated_bit():
@@ -373,8 +385,7 @@ def typical_columns(times):
     stream = read_stream(ROOT / "benches/patterns/prbs7.json")
     current = laser(stream, times)
     off = 8e-3 * (1 - (current - LOW) / (HIGH - LOW))
-    sense = np.full(times.size, 0.4e-3)
-    return {"i_laser": current, "i_vdd": 6e-3 + off + sense, "i_off": off, "i_sense": sense}
+    return {"i_laser": current, "i_vdd": 6.4e-3 + off, "i_off": off}
 
 
 def test_post_corner(tmp_path, monkeypatch, capsys):
@@ -385,13 +396,13 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
     assert code == 0, err
     found = parse(out)
     assert list(found) == ["bit_errors", "rise_ps", "fall_ps", "overshoot_pct", "imod_ma",
-                           "dip_pct", "dip_delay_ps"]
+                           "dip_mv", "dip_delay_ps"]
     assert found["bit_errors"] == 0
     assert found["rise_ps"] == pytest.approx(80, abs=0.01)
     assert found["fall_ps"] == pytest.approx(120, abs=0.01)
     assert found["overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert found["imod_ma"] == pytest.approx(8.0, rel=1e-6)
-    assert found["dip_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert found["dip_mv"] == pytest.approx(30.0, abs=1e-6)
     assert found["dip_delay_ps"] == pytest.approx(40.0, abs=0.01)
 
 
@@ -400,7 +411,7 @@ def test_post_typical(tmp_path, monkeypatch, capsys):
     write_wave(tmp_path, times, typical_columns(times))
     code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
     assert code == 0, err
-    assert parse(out) == {"bit_errors": 0, "idd_ma": pytest.approx(6.0, rel=1e-6)}
+    assert parse(out) == {"bit_errors": 0, "idd_ma": pytest.approx(6.4, rel=1e-6)}
 
 
 def test_post_sense(tmp_path, monkeypatch, capsys):
