@@ -5,7 +5,8 @@
 
 * The including deck supplies the d_cosim model card, because the path of the
 * compiled RTL needs $ROOT and include files are not substituted. It also sets
-* the parameter vdd and loads the kit models.
+* the parameter vdd and loads the kit models and the kit's standard cells
+* (signoff supplies both to a plain deck).
 *
 *   .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
 *   + sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
@@ -14,8 +15,6 @@
 * every input already at its time-zero level, so a reset that is low from the
 * start gives the reset flops no falling edge. TRIM and TEST then stay unknown
 * in the RTL and read low at the buffers.
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt sortail_register rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd vss
 

@@ -13,6 +13,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .frames import Reset, frame_word, serial_sources
+from .kit import STANDARD_CELLS, KitError, kit_file
 from .patterns import CORNER32, make_stream, stream_source
 from .trim import TARGET_A, TrimError, search
 from .waveform import LASER, WaveformError, imod_ma, measure_levels, read_waveform
@@ -35,7 +36,8 @@ TIMEOUT_S     = 1800
 MARK  = "trimbench"
 VVP   = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
 LINES = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
-VDSAT = "@m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+TAIL_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+TAIL_NODES = ("a", "tg", "vss")     # drain, gate, source of a main tail unit
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -50,8 +52,35 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- decks
 
+def tail_unit_probe(netlist):
+    """Vdsat probe of one main tail unit, found in the core by its terminals.
+
+    An extracted core numbers its devices anew, so the schematic's name XT1
+    cannot be used there.
+    """
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "core"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm" and len(words) > 5:
+            nodes = tuple(word.lower() for word in words[1:4])
+            if nodes == TAIL_NODES and words[5].lower() == TAIL_MODEL:
+                if keyword[0] == "x":
+                    return f"@m.xdut.xcore.{keyword}.m{TAIL_MODEL}[vdsat]"
+                return f"@m.xdut.xcore.{keyword}[vdsat]"
+    raise BenchError(f"{netlist}: no {TAIL_MODEL} from A to VSS with its gate on TG in the core")
+
+
 def _circuit(header, netlist, tester):
-    lines = ["* sortail trim bench run", f".include {header}"]
+    lines = ["* sortail trim bench run", f".include {header}",
+             f".include {kit_file(STANDARD_CELLS)}"]
     if tester:
         lines += [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD} vlaser={TESTER_VLASER}"]
     lines += [
@@ -108,7 +137,7 @@ def search_deck(header, netlist, code):
     return "\n".join(lines) + "\n"
 
 
-def pattern_deck(header, netlist, sequence):
+def pattern_deck(header, netlist, sequence, vdsat):
     """The corner's own conditions, a frame sequence, then the 32-bit pattern."""
     serial, end = serial_sources(sequence, SCK_S, EDGE_S)
     stream = replace(make_stream(CORNER32, repeats=2, lead=4, name="trim32"),
@@ -121,10 +150,10 @@ def pattern_deck(header, netlist, sequence):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"save i(v.xlas.vlsense) v(xdut.xcore.a) {VDSAT} " + " ".join(f"v({line})" for line in LINES),
+        f"save i(v.xlas.vlsense) v(xdut.xcore.a) {vdsat} " + " ".join(f"v({line})" for line in LINES),
         f"tran 2p {stream.stop_s:.6g} 0 10p",
         f"meas tran va avg v(xdut.xcore.a) from={window[0]:.6g} to={window[1]:.6g}",
-        f"meas tran vdsat avg {VDSAT} from={window[0]:.6g} to={window[1]:.6g}",
+        f"meas tran vdsat avg {vdsat} from={window[0]:.6g} to={window[1]:.6g}",
         f"echo \"{MARK} a_v = $&va\"",
         f"echo \"{MARK} vdsat_v = $&vdsat\"",
         *_register_readback(stream.stop_s),
@@ -197,8 +226,9 @@ def procedure(header, netlist, folder):
 
     test_mode = [Reset(), frame_word(test=1, trim=code)]
     normal_mode = test_mode + [Reset(), frame_word(test=0, trim=code)]
-    decks = {"test_mode": pattern_deck(header, netlist, test_mode),
-             "normal_mode": pattern_deck(header, netlist, normal_mode)}
+    vdsat = tail_unit_probe(netlist)
+    decks = {"test_mode": pattern_deck(header, netlist, test_mode, vdsat),
+             "normal_mode": pattern_deck(header, netlist, normal_mode, vdsat)}
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
@@ -242,7 +272,7 @@ def main():
     try:
         found = procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                           Path(os.environ["SIGNOFF_DIR"]))
-    except (BenchError, TrimError, WaveformError) as error:
+    except (BenchError, KitError, TrimError, WaveformError) as error:
         print(f"sortail.trimbench: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

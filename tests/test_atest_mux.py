@@ -6,21 +6,23 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+sys.path.insert(0, str(ROOT))
+
+from sortail.kit import LIBRARY, kit_file       # noqa: E402
 
 
 def run_mux(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not KIT.is_file():
-        pytest.fail(f"{KIT} is missing")
+    kit = kit_file(LIBRARY)
     deck = (ROOT / "tests" / "cases" / "mux_steering.sp").read_text().splitlines()
-    deck[1:1] = [f".lib {KIT} tt", f".include {ROOT / 'spice' / 'atest_mux.spice'}"]
+    deck[1:1] = [f".lib {kit} tt", f".include {ROOT / 'spice' / 'atest_mux.spice'}"]
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (tmp_path / "mux.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "mux.sp"], cwd=tmp_path, capture_output=True,

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sortail.frames import Frame, Reset, frame_word, rising_edges, serial_sources  # noqa: E402
+from sortail.kit import LIBRARY, STANDARD_CELLS, kit_file                         # noqa: E402
 
 PERIOD    = 20e-9
 EDGE      = 1e-9
@@ -38,7 +39,8 @@ SEQUENCE = [
 
 DECK = """\
 * sortail test register through d_cosim
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib {library} tt
+.include {cells}
 .param vdd={vdd}
 .include benches/register.spice
 .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
@@ -109,6 +111,8 @@ def waves(tmp_path_factory):
     run.mkdir(parents=True)
     lines, end = serial_sources(SEQUENCE, PERIOD, EDGE, vdd="vdd")
     deck = DECK.format(
+        library=kit_file(LIBRARY),
+        cells=kit_file(STANDARD_CELLS),
         vdd=VDD,
         loads="\n".join(f"cload_{name} {name} 0 5f" for name in OUTPUTS),
         sources="\n".join(lines),

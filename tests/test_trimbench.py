@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sortail import trimbench                                     # noqa: E402
+from sortail.kit import KitError                                  # noqa: E402
 from sortail.trimbench import BenchError, parse_marked            # noqa: E402
 
 
@@ -47,15 +48,17 @@ def test_search_deck_runs_at_tester_conditions():
     deck = trimbench.search_deck("/h/header.spice", "/h/cells.spice", 18)
     lines = deck.splitlines()
     header = lines.index(".include /h/header.spice")
-    assert lines[header + 1] == ".temp 27"
-    assert lines[header + 2] == ".param vdd=1.8 vlaser=3.0"
+    assert lines[header + 1].endswith("sky130_fd_sc_hd.spice")
+    assert lines[header + 2] == ".temp 27"
+    assert lines[header + 3] == ".param vdd=1.8 vlaser=3.0"
     assert ".include /h/cells.spice" in lines
     assert "{vlaser-1.5}" in deck
 
 
 def test_pattern_deck_keeps_corner_conditions():
-    deck, stream = trimbench.pattern_deck("/h/header.spice", "/h/cells.spice", [0xA592])
+    deck, stream = trimbench.pattern_deck("/h/header.spice", "/h/cells.spice", [0xA592], "@m.x[vdsat]")
     assert ".temp" not in deck
+    assert "avg @m.x[vdsat]" in deck
     assert "vlaser=3.0" not in deck
     assert stream.t0_s > 0
 
@@ -64,6 +67,48 @@ def test_search_deck_code_lands_in_frame():
     low = trimbench.search_deck("h", "c", 0)
     high = trimbench.search_deck("h", "c", 31)
     assert low != high
+
+
+def test_kit_from_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        trimbench.search_deck("h", "c", 18)
+
+
+# ---------------------------------------------------------------- tail unit probe
+
+SCHEMATIC_CORE = """.subckt other A TG VSS
+XT1 A TG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends other
+.subckt core OUT OUTB GP GN VH VGT SNS XREF VSS
+XM1 OUT GP A VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15
+XTR AR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
+XT1 A TG VSS VSS
++ sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
+.ends core
+"""
+
+EXTRACTED_CORE = """.subckt core OUT OUTB GP GN VH VGT SNS XREF VSS
+X0 a tgr vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
+X17 tg a vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
+X12 a tg vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, probe", [
+    (SCHEMATIC_CORE, "@m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]"),
+    (EXTRACTED_CORE, "@m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8_lvt[vdsat]"),
+])
+def test_tail_unit_found_by_terminals(tmp_path, text, probe):
+    (tmp_path / "cells.spice").write_text(text)
+    assert trimbench.tail_unit_probe(tmp_path / "cells.spice") == probe
+
+
+def test_tail_unit_missing_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE.replace("XT1 A TG", "XT1 A TGX"))
+    with pytest.raises(BenchError, match="no sky130_fd_pr__nfet_01v8_lvt"):
+        trimbench.tail_unit_probe(tmp_path / "cells.spice")
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
