@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 
 include mk/rtl.mk
 
-.PHONY: setup typ corner sense loop trim patterns pytest signoff test clean
+.PHONY: setup typ corner sense loop trim constant patterns pytest signoff test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -33,8 +33,8 @@ typ: setup rtl
 corner sense loop: setup rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trim: setup rtl
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+trim constant: setup rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 patterns: setup
 	$(PYTHON) -m sortail.patterns

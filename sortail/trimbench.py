@@ -3,17 +3,17 @@
 # Tester trim procedure run on the transistors
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+from .bench import (LINES, MARK, VVP, BenchError, check_register, circuit_lines, parse_marked,
+                    register_readback, run_ngspice)
 from .frames import Reset, frame_word, serial_sources
-from .kit import STANDARD_CELLS, KitError, kit_file
+from .kit import KitError
 from .patterns import CORNER32, make_stream, stream_source
 from .trim import TARGET_A, TrimError, search
 from .waveform import LASER, WaveformError, imod_ma, measure_levels, read_waveform
@@ -31,24 +31,9 @@ EDGE_S        = 0.2e-9
 SETTLE_S      = 40e-9       # mirror loop and mux after the last frame
 WINDOW_S      = 10e-9       # ATEST current averaged over this
 DATA_GAP_S    = 40e-9       # last frame to the first data bit
-TIMEOUT_S     = 1800
 
-MARK  = "trimbench"
-VVP   = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
-LINES = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
 TAIL_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 TAIL_NODES = ("a", "tg", "vss")     # drain, gate, source of a main tail unit
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 # ---------------------------------------------------------------- decks
 
@@ -79,41 +64,11 @@ def tail_unit_probe(netlist):
 
 
 def _circuit(header, netlist, tester):
-    lines = ["* sortail trim bench run", f".include {header}",
-             f".include {kit_file(STANDARD_CELLS)}"]
+    conditions = None
     if tester:
-        lines += [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD} vlaser={TESTER_VLASER}"]
-    lines += [
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'sortail.spice'}",
-        f".include {ROOT / 'benches' / 'laser.spice'}",
-        f".include {ROOT / 'benches' / 'register.spice'}",
-        ".model sortail_ctrl d_cosim simulation=\"ivlng\" delay=100p",
-        f"+ sim_args=[\"{VVP.name}\"]",
-        f".include {ROOT / 'benches' / 'driver.spice'}",
-        f"VATEST atest 0  {{vlaser-{ATEST_DROP}}}",
-    ]
-    return lines
-
-
-def _register_readback(time):
-    lines = [f"meas tran {line}_end find v({line}) at={time:.6g}" for line in LINES]
-    lines += [f"echo \"{MARK} {line}_v = $&{line}_end\"" for line in LINES]
-    return lines
-
-
-def check_register(values, vdd, test, code):
-    """The buffer outputs must hold exactly the frame last written."""
-    bits = []
-    for line in LINES:
-        level = values[f"{line}_v"] / vdd
-        if 0.1 < level < 0.9:
-            raise BenchError(f"{line} ends at {100 * level:.0f}% of VDD, the test register did not drive it")
-        bits.append(int(level >= 0.9))
-    found = (bits[0], int("".join(map(str, bits[1:])), 2))
-    if found != (test, code):
-        raise BenchError(f"the test register holds TEST = {found[0]}, TRIM = {found[1]}, "
-                         f"expected TEST = {test}, TRIM = {code}")
+        conditions = [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD} vlaser={TESTER_VLASER}"]
+    return circuit_lines("sortail trim bench run", header, netlist, ROOT / "spice" / "sortail.spice",
+                         conditions) + [f"VATEST atest 0  {{vlaser-{ATEST_DROP}}}"]
 
 
 def search_deck(header, netlist, code):
@@ -130,7 +85,7 @@ def search_deck(header, netlist, code):
         f"tran 0.1n {stop:.6g} 0 1n",
         f"meas tran iatest avg i(vatest) from={start:.6g} to={stop:.6g}",
         f"echo \"{MARK} atest_a = $&iatest\"",
-        *_register_readback(stop),
+        *register_readback(stop),
         ".endc",
         ".end",
     ]
@@ -156,57 +111,13 @@ def pattern_deck(header, netlist, sequence, vdsat):
         f"meas tran vdsat avg {vdsat} from={window[0]:.6g} to={window[1]:.6g}",
         f"echo \"{MARK} a_v = $&va\"",
         f"echo \"{MARK} vdsat_v = $&vdsat\"",
-        *_register_readback(stream.stop_s),
+        *register_readback(stream.stop_s),
         "let i_laser = i(v.xlas.vlsense)",
         "wrdata wave.txt i_laser",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stream
-
-
-# ---------------------------------------------------------------- runs
-
-def parse_marked(text, names):
-    """Numbers echoed as 'trimbench NAME = VALUE'; every name must be there."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{MARK} {name} = (\S+)\s*$", text, re.M)
-        if len(matches) != 1:
-            raise BenchError(f"{name}: expected one line '{MARK} {name} = value', found {len(matches)}")
-        try:
-            value = float(matches[0])
-        except ValueError:
-            raise BenchError(f"{name}: '{matches[0]}' is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name}: {value} is not finite")
-        found[name] = value
-    return found
-
-
-def run_ngspice(folder, name, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
-    if VVP.is_file():
-        (folder / VVP.name).write_bytes(VVP.read_bytes())
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
-    for bad in ("Timestep too small", "simulation(s) aborted", "Error:"):
-        if bad in log:
-            raise BenchError(f"{name}: ngspice said '{bad}', see {folder / name}.log")
-    return log
 
 
 # ---------------------------------------------------------------- procedure

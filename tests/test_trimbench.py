@@ -24,17 +24,17 @@ from sortail.trimbench import BenchError, parse_marked            # noqa: E402
 # ---------------------------------------------------------------- parsing
 
 def test_parse_known_values():
-    text = "noise\ntrimbench atest_a = -4.0125e-04\ntrimbench a_v = 0.31\n"
+    text = "noise\nbench atest_a = -4.0125e-04\nbench a_v = 0.31\n"
     found = parse_marked(text, ["atest_a", "a_v"])
     assert found == {"atest_a": -4.0125e-04, "a_v": 0.31}
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "trimbench atest_a = \n",
-    "trimbench atest_a = $&iatest\n",
-    "trimbench atest_a = nan\n",
-    "trimbench atest_a = 1e-4\ntrimbench atest_a = 2e-4\n",
+    "bench atest_a = \n",
+    "bench atest_a = $&iatest\n",
+    "bench atest_a = nan\n",
+    "bench atest_a = 1e-4\nbench atest_a = 2e-4\n",
     "atest_a = 1e-4\n",
 ])
 def test_parse_missing_or_garbled_fails(text):

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# sortail/bench.py
+# Decks and ngspice runs shared by the command benches
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from .kit import STANDARD_CELLS, kit_file
+
+ROOT      = Path(__file__).resolve().parent.parent
+VVP       = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
+LINES     = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
+MARK      = "bench"
+TIMEOUT_S = 1800
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- decks
+
+def circuit_lines(title, header, netlist, top, conditions=None):
+    """Kit, cells, top level, laser, register and driver of one bench run."""
+    lines = [f"* {title}", f".include {header}", f".include {kit_file(STANDARD_CELLS)}"]
+    lines += conditions or []
+    lines += [
+        f".include {netlist}",
+        f".include {top}",
+        f".include {ROOT / 'benches' / 'laser.spice'}",
+        f".include {ROOT / 'benches' / 'register.spice'}",
+        ".model sortail_ctrl d_cosim simulation=\"ivlng\" delay=100p",
+        f"+ sim_args=[\"{VVP.name}\"]",
+        f".include {ROOT / 'benches' / 'driver.spice'}",
+    ]
+    return lines
+
+
+def register_readback(time):
+    lines = [f"meas tran {line}_end find v({line}) at={time:.6g}" for line in LINES]
+    lines += [f"echo \"{MARK} {line}_v = $&{line}_end\"" for line in LINES]
+    return lines
+
+
+def check_register(values, vdd, test, code):
+    """The buffer outputs must hold exactly the frame last written."""
+    bits = []
+    for line in LINES:
+        level = values[f"{line}_v"] / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"{line} ends at {100 * level:.0f}% of VDD, the test register did not drive it")
+        bits.append(int(level >= 0.9))
+    found = (bits[0], int("".join(map(str, bits[1:])), 2))
+    if found != (test, code):
+        raise BenchError(f"the test register holds TEST = {found[0]}, TRIM = {found[1]}, "
+                         f"expected TEST = {test}, TRIM = {code}")
+
+
+
+# ---------------------------------------------------------------- runs
+
+def parse_marked(text, names):
+    """Numbers echoed as 'bench NAME = VALUE'; every name must be there."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{MARK} {name} = (\S+)\s*$", text, re.M)
+        if len(matches) != 1:
+            raise BenchError(f"{name}: expected one line '{MARK} {name} = value', found {len(matches)}")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise BenchError(f"{name}: '{matches[0]}' is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: {value} is not finite")
+        found[name] = value
+    return found
+
+
+def run_ngspice(folder, name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
+    if VVP.is_file():
+        (folder / VVP.name).write_bytes(VVP.read_bytes())
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
+    for bad in ("Timestep too small", "simulation(s) aborted", "Error:"):
+        if bad in log:
+            raise BenchError(f"{name}: ngspice said '{bad}', see {folder / name}.log")
+    return log
