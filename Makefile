@@ -12,7 +12,12 @@ SETUP   := build/setup.stamp
 
 include mk/rtl.mk
 
-.PHONY: setup typ corner sense loop trim constant patterns pytest signoff test clean
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_high_supply \
+                    ss_low_core_high_anode ff_high_core_low_anode
+CROSSING_BENCHES := corner sense loop trim
+
+.PHONY: setup typ corner sense loop trim constant crossings patterns pytest signoff test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -35,6 +40,14 @@ corner sense loop: setup rtl
 
 trim constant: setup rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Every bench at every crossing, one run each. Outside CI: the results are
+# kept in the design notes.
+crossings: setup rtl
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner \
+	        --out build/crossings/$$bench.$$corner | head -n 1 || exit 1; \
+	done; done
 
 patterns: setup
 	$(PYTHON) -m sortail.patterns
