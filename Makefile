@@ -46,7 +46,7 @@ trim constant: setup rtl
 crossings: setup rtl
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner \
-	        --out build/crossings/$$bench.$$corner | head -n 1 || exit 1; \
+	        --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
 
 patterns: setup
