@@ -17,7 +17,7 @@ CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_hi
                     ss_low_core_high_anode ff_high_core_low_anode
 CROSSING_BENCHES := corner sense loop trim
 
-.PHONY: setup typ corner sense loop trim constant crossings patterns pytest signoff test clean
+.PHONY: setup typ corner sense loop trim constant crossings patterns pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -64,7 +64,11 @@ signoff: setup rtl
 	    cat build/signoff/$$(basename $$config .toml)/spec/table.md || exit 1; \
 	done
 
-test: pytest signoff
+# The README's plot, made again from this run, so that a broken generator fails.
+plots: setup
+	$(PYTHON) doc/plots.py build/plots
+
+test: pytest signoff plots
 
 clean:
 	rm -rf build
