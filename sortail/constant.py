@@ -78,9 +78,10 @@ def core_variant(text, name, constant):
         elif words[:2] == [".ends", "core"]:
             line = f".ends {name}"
         elif constant and words and re.fullmatch(r"X[RC]B\w*", words[0]) and len(words) > 2:
-            if words[2] not in BOTTOM_ENDS:
-                raise BenchError(f"{words[0]} ends on {words[2]}, not on a tail's A node")
-            words[2] = BOTTOM_ENDS[words[2]]
+            ends = [index for index in (1, 2) if words[index] in BOTTOM_ENDS]
+            if len(ends) != 1:
+                raise BenchError(f"{words[0]} does not end on exactly one tail's A node")
+            words[ends[0]] = BOTTOM_ENDS[words[ends[0]]]
             line = " ".join(words)
             moved += 1
         out.append(line)

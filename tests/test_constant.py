@@ -50,10 +50,17 @@ def test_core_variant_moves_every_bottom_end():
     fixed = constant.core_variant(text, "core_constant", constant=True)
     assert ".subckt core_constant OUT" in fixed and ".ends core_constant" in fixed
     bottoms = [line.split() for line in fixed.splitlines() if line.startswith(("XRB", "XCB"))]
-    assert len(bottoms) == 44 and all(words[2] == "VGT" for words in bottoms)
+    assert len(bottoms) == 44 and all("VGT" in words[1:3] for words in bottoms)
+    assert not any(set(words[1:3]) & {"A", "AR", "AB"} for words in bottoms)
     assert [line for line in switched.splitlines() if line.startswith("XRB1 ")][0].split()[2] == "A"
     # tops, tails and switches are untouched
     assert [line for line in fixed.splitlines() if line.startswith("XRT1 ")][0].split()[1:3] == ["VGT", "TG"]
+
+
+def test_core_variant_takes_either_terminal_order():
+    text = (ROOT / "spice" / "core.spice").read_text().replace("XCB3   TG   A ", "XCB3   A    TG ")
+    fixed = constant.core_variant(text, "core_constant", constant=True)
+    assert [line for line in fixed.splitlines() if line.startswith("XCB3 ")][0].split()[1:3] == ["VGT", "TG"]
 
 
 def test_core_variant_refuses_a_strange_bottom_end():
