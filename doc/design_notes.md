@@ -198,3 +198,51 @@ overdrive, and less still at ss and cold.
 at tt (sense bench, tt), because the tester's vlaser - 1.5 V setting assumes a
 0.1 V mux drop. The mux drop and the tester's ATEST level must be chosen
 together when the corners are closed.
+
+## 14. Sense ratio mismatch carried by the replica's own units
+
+**Failed.** Over 30 mismatch samples at tt the sense ratio error spread from
+-6.91 to 1.16%, with a sigma of 1.97% (sense bench, schematic, first
+circuit). A trimmed part carries this error into its modulation current.
+
+**Cause.** A sensitivity run found where the sigma comes from. Each
+transistor of the core in turn got a 1 mV gate offset and each resistor a
+1% change, and the ratio was taken from two DC operating points (data high
+and low) at tt. Scaled by the kit's mismatch coefficients (5.456 mV um for
+the nfet_01v8_lvt threshold, 2.06% um for res_high_po, both over the square
+root of the area), the first circuit gave 2.11% in all. The sense replica's
+tail unit carried 1.69%, its switch 0.85% (its threshold moves AR, and the
+divider passes a quarter of that to TGR), its divider 0.70% (top) and 0.42%
+(bottom). The main tail gave 0.37% and the main switch 0.19%. The bias
+replica's units gave at most 0.04%, because they move the main tail and the
+sense replica alike.
+
+**Fix.** The tail units are 70 um x 0.35 um (twice the area at a W/L near
+200, so Vdsat stays near 0.11 V) and the divider resistors 0.69 um wide (twice
+the width and length). The same sensitivity run gives 1.55%: tail unit
+1.21%, replica switch 0.83%, divider 0.35%. Over 30 samples at tt the ratio
+error is -6.04 to 0.37% with a sigma of 1.49% (sense bench, schematic). Tail
+units of 100 um x 0.5 um gave 1.26%, but the overshoot rose from 5.2 to 9.4%
+at tt (corner bench, schematic), because their drains, Cgd and speed-up
+capacitors add about 0.5 pF to node A, so the double area was kept.
+
+The mean of -2.2% at tt is mostly the off switch, which carries 101 uA with
+the data high and 51 uA with it low at a 0.25 V predriver swing (DC operating
+point, tt). Together they take 1.9% from the modulation step while the sense
+replica has no off partner (design review, row N4).
+
+## 15. Device probes lost on the extracted core
+
+**Failed.** The corner, typ and trim benches read currents and Vdsat of
+named core devices (XT1, XM2, XMR), which an extracted netlist numbers anew.
+
+**Cause.** Extraction renames every device, while labelled nets keep their
+names.
+
+**Fix.** The corner bench takes the tail dip from the tail gate TG (in mV),
+the typ bench takes the off side's current from its 20 ohm return resistor
+in the top level, and the trim bench finds a main tail unit in the netlist by
+its terminals (drain A, gate TG, source VSS) before it asks for its Vdsat.
+The typ bench no longer subtracts the sense replica's current, because only
+the test-mode sense current is excluded from the supply row. It counts
+0.4 mA more than before (12.52 mA at tt, typ bench, schematic).
