@@ -29,9 +29,9 @@ VT0    trim0 0 0
 VTEST  test  0 0
 
 * ---------------------------------------------------------------- driver leaves
-XPRE   vdd 0 dinp dinn ibias pdp pdn                            predriver
-XLS    vdd 0 pdp pdn ibias gp gn vh                             level_shift
-XCORE  out outb gp gn vh vgt sns x 0                            core
+XPRE   vdd 0 dinp dinn ibias pdp pdn pl                         predriver
+XLS    vdd 0 pdp pdn pl ibias gp gn vh vl                       level_shift
+XCORE  out outb gp gn vh vl vgt sns x 0                         core
 XMIR   vdd 0 x bufin ibias vgt trim0 trim1 trim2 trim3 trim4    mirror_dac
 XMUX   vdd 0 test sns atest                                     atest_mux
 XROFF  vdd outb sky130_fd_pr__res_generic_po w=10 l=4.03

@@ -2,7 +2,7 @@
 * core.spice    current switch, switched tail, divider and sense replica
 * ---------------------------------------------------------------------------
 
-.subckt core OUT OUTB GP GN VH VGT SNS XREF VSS
+.subckt core OUT OUTB GP GN VH VL VGT SNS XREF VSS
 
 * ---------------------------------------------------------------- switch pair
 * 400 um at minimum length holds the overdrive near 0.1 V at 8 mA and
@@ -113,17 +113,24 @@ XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * divider unit, biased at every moment. Its drain SNS goes to the mux.
 XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 +      ad=2.9 as=5.8 pd=21.2 ps=42.4
+* Off partner on VL, the switch gates' low level. It takes the share of the
+* tail that the main off switch takes (about 1% at tt), so the ratio does
+* not carry it. Its drain returns on OUTB, as the main off switch's does.
+XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
++      ad=2.9 as=5.8 pd=21.2 ps=42.4
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
 XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ---------------------------------------------------------------- bias replica
-* The same three units again. IREF less the DAC current enters its drain
+* The same units again. IREF less the DAC current enters its drain
 * XREF, so its switch current, not its tail current, is what the mirror
 * loop holds. The divider current then cancels in the ratio, and the sense
 * replica's drain level never reaches the bias.
 XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
++      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 +      ad=2.9 as=5.8 pd=21.2 ps=42.4
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6

@@ -2,7 +2,7 @@
 * level_shift.spice    nfet_01v8_lvt followers driving the switch gates
 * ---------------------------------------------------------------------------
 
-.subckt level_shift VDD VSS PDP PDN VBN GP GN VH
+.subckt level_shift VDD VSS PDP PDN PL VBN GP GN VH VL
 
 * followers
 * Each sits in its own p-well over deep n-well with the body on the source,
@@ -39,12 +39,23 @@ CDWR   VH   VDD  19f
 XSR    VH   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=20  l=0.5 nf=1
 +      ad=5.8 as=5.8 pd=40.6 ps=40.6
 
+* low-level replica follower
+* The same follower with its gate on the predriver's low-level replica PL,
+* so VL equals the switch gates' low level.
+XFL    VDD  PL   VL   VL   sky130_fd_pr__nfet_01v8_lvt  w=32  l=0.25 nf=1
++      ad=9.28 as=9.28 pd=64.6 ps=64.6
+CDWL   VL   VDD  19f
+XSL    VL   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=20  l=0.5 nf=1
++      ad=5.8 as=5.8 pd=40.6 ps=40.6
+XCVL   VL   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * wire loads
 CWGP   GP   VSS  25f
 CWGN   GN   VSS  25f
 CWGPF  GPF  VSS  10f
 CWGNF  GNF  VSS  10f
 CWVH   VH   VSS  10f
+CWVL   VL   VSS  10f
 
 * VH decoupling
 * holds VH against the replica drain steps that reach it through Cgd

@@ -4,9 +4,9 @@
 
 .subckt sortail VDD VSS DINP DINN IREF IBIAS OUT ATEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST
 
-XPRE   VDD VSS DINP DINN IBIAS PDP PDN                    predriver
-XLS    VDD VSS PDP PDN IBIAS GP GN VH                     level_shift
-XCORE  OUT OUTB GP GN VH VGT SNS IREF VSS                 core
+XPRE   VDD VSS DINP DINN IBIAS PDP PDN PL                 predriver
+XLS    VDD VSS PDP PDN PL IBIAS GP GN VH VL               level_shift
+XCORE  OUT OUTB GP GN VH VL VGT SNS IREF VSS              core
 XMIR   VDD VSS IREF IREF IBIAS VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 mirror_dac
 XMUX   VDD VSS TEST SNS ATEST                             atest_mux
 
