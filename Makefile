@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 
 include mk/rtl.mk
 
-.PHONY: setup typ corner sense loop trim patterns pytest signoff test clean
+.PHONY: setup typ corner sense loop trim patterns layout pytest signoff test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -39,12 +39,18 @@ trim: setup rtl
 patterns: setup
 	$(PYTHON) -m sortail.patterns
 
+# ---------------------------------------------------------------- layout
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/core.py
+
 # ---------------------------------------------------------------- tests and sign-off
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

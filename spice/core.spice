@@ -45,6 +45,8 @@ XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 
 * across each bottom resistor. With the tail's own Cgd, 11.4 fF matches the
 * top resistor's time constant, so the share of A reaching TG is 0.25 at DC
 * and from 100 MHz to 3 GHz alike (AC check at tt, one unit).
+* The capacitor's top plate (first terminal) is on A, so the bottom plate's
+* substrate capacitance lands on the tail gate and not on node A.
 XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
@@ -85,26 +87,26 @@ XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB1   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB2   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB3   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB4   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB5   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB6   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB7   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB8   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB9   A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB10  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB11  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB12  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB13  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB14  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB15  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB16  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB17  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB18  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB19  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCB20  A    TG   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
@@ -114,7 +116,7 @@ XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 * ---------------------------------------------------------------- bias replica
 * The same three units again. IREF less the DAC current enters its drain
@@ -126,6 +128,6 @@ XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50 l=0.25 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.35 l=9.79
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.35 l=31.3
-XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCBB   AB   TGB  sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 .ends core
