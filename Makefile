@@ -17,7 +17,7 @@ CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_hi
                     ss_low_core_high_anode ff_high_core_low_anode
 CROSSING_BENCHES := corner sense loop trim
 
-.PHONY: setup typ corner sense loop trim constant crossings patterns pytest signoff plots test clean
+.PHONY: setup typ corner sense loop trim constant crossings patterns layout pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -52,12 +52,18 @@ crossings: setup rtl
 patterns: setup
 	$(PYTHON) -m sortail.patterns
 
+# ---------------------------------------------------------------- layout
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/core.py
+
 # ---------------------------------------------------------------- tests and sign-off
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

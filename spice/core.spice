@@ -46,7 +46,9 @@ XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15
 * current on the tail gate, so a speed-up capacitor is placed across each
 * bottom resistor. With the tail's own Cgd, 3.6 um square matches the top
 * resistor's time constant, so the share of A reaching TG is 0.25 from DC to
-* 10 GHz within 2% (AC check at tt, one unit).
+* 10 GHz within 2% (AC check at tt, one unit). The capacitor's top plate
+* (first terminal) is on A, so the bottom plate's substrate capacitance lands
+* on the tail gate and not on node A.
 XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
@@ -87,26 +89,26 @@ XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
 XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
 XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
 XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCB1   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB2   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB3   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB4   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB5   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB6   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB7   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB8   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB9   TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB10  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB11  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB12  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB13  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB14  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB15  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB16  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB17  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB18  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB19  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB20  TG   A    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB1   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB2   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB3   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB4   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB5   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB6   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB7   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB8   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB9   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB10   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB11   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB12   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB13   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB14   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB15   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB16   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB17   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB18   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB19   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCB20   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
@@ -121,7 +123,7 @@ XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCBR   TGR  AR   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * ---------------------------------------------------------------- bias replica
 * The same units again. IREF less the DAC current enters its drain
@@ -135,6 +137,6 @@ XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCBB   TGB  AB   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCBB   AB   TGB  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 .ends core
