@@ -1,4 +1,4 @@
-* sortail loop bench: mirror loop gain broken at the VGT buffer's gate
+* sortail loop bench: mirror loop gain broken at the pin amplifier's input
 
 * ---------------------------------------------------------------- circuit
 .include spice/predriver.spice
@@ -38,8 +38,8 @@ XROFF  vdd outb sky130_fd_pr__res_generic_po w=10 l=4.03
 XLAS   out anode 0 laser_load
 
 * ---------------------------------------------------------------- loop break
-* Middlebrook's double injection at the buffer gate: VINJ in series from
-* the drain node x to the gate, IINJ into x.
+* Middlebrook's double injection at the pin amplifier's input: VINJ in series
+* from the drain node x to the gate, IINJ into x.
 VINJ   bufin x  dc 0 ac 1
 IINJ   0     x  dc 0 ac 0
 
