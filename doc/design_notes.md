@@ -246,3 +246,108 @@ its terminals (drain A, gate TG, source VSS) before it asks for its Vdsat.
 The typ bench no longer subtracts the sense replica's current, because only
 the test-mode sense current is excluded from the supply row. It counts
 0.4 mA more than before (12.52 mA at tt, typ bench, schematic).
+
+## 16. Slow switch-gate edges (review finding F1)
+
+**Failed.** The fall was 139.8 ps at ss_hot against 150 ps, with the switch
+gates moving 183 ps up and 210 ps down (corner bench, schematic, first
+circuit). A larger predriver swing did not help the fall.
+
+**Cause.** Not the followers' sinks: probed at a falling edge at ss_hot, the
+follower's current only dropped from 4.28 to 2.17 mA, and doubling the sinks
+gave 130 ps with the modulation current down to 6.65 mA. The predriver's
+139 ohm load on the gates of the 600 um followers made a pole of its own
+(PDP edges of 134 ps down and 150 ps up), and the 87 ohm damping resistor
+added 64 ps to the gates' fall, because the follower's gm halves as its
+current drops.
+
+**Fix.** The predriver runs 3.6 mA into 69 ohm (the same 0.25 V swing), the
+followers are 320 um at 2 mA and the damping resistor is 37 ohm. The gates
+now move in 123 ps up and 159 ps down at ss_hot, and the supply current fell.
+Sinks driven from the opposite predriver output through a MIM capacitor were
+tried on both follower sizes and made the fall no faster (106 to 115 ps
+against 105.8 ps at ss_hot), so they were not kept. With the rest of this
+release the worst edges are 64.0 ps up and 107.3 ps down, at ss_hot (corner
+bench, schematic, `signoff sim`).
+
+## 17. The switched tail's gain at equal overshoot (review finding F2)
+
+**Failed.** The design target asks the switched tail to beat the constant
+tail on the slower edge by 10% at equal overshoot, at tt and ss_hot. The
+product, with a compensated divider of k = 0.25 and 3.6 mA of predriver
+drive, gains 1.44% at tt and 1.52% at ss_hot (constant bench, schematic).
+
+**Cause.** The overshoot is mostly node A's capacitance, charged through the
+on switch while A follows the rising gate after the crossing. The divider
+dips the tail at the crossing itself, before that charge flows, so it cancels
+only part of it. Larger shares move the balance, but they also swing the tail
+near the triode edge at ss_cold, where A is lowest.
+
+**Attempts.** Each was run on a scratch copy of the project with the constant
+bench at tt and ss_hot, schematic.
+
+| Attempt | Share above 1 GHz | Drive (mA) | Gain tt (%) | Gain ss_hot (%) | Overshoot tt / ss_hot (%) |
+|---|---|---|---|---|---|
+| 1. Compensated, k = 0.25 (3.6 um capacitor) | 0.25 | 3.6 / 4.5 | 1.4 / 1.8 | 1.5 / - | 3.5 / 6.1 at tt |
+| 2. Over-compensated (5.0 and 6.2 um) | 0.38, 0.5 | 4.5 / 5.4 | 2.7 to 4.9 | 6.6 | 5.4 to 7.3 / 9.1 |
+| 3. Strongly over-compensated (9, 12, 16 um) | 0.6 to 0.8 | 4.5 to 6.3 | 5.3 to 10.0 | 8.1 to 13.3 | 4.9 to 8.1 / 5.7 to 9.7 |
+
+The best of attempt 3 inside the limits at tt and ss_hot is the 12 um
+capacitor at 5.4 mA: 7.9% at tt and 10.6% at ss_hot, at 6.5 and 7.3%
+overshoot. Its corner bench at ss_cold gave 11.9% overshoot at 4.5 mA and
+13.5% at 5.4 mA, over the 8% limit, and the over-compensated divider's slow
+settling pulled the modulation current 4% low there. The product therefore
+keeps the compensated divider, and the budget stays unmet with 1.4% (tt) and
+1.5% (ss_hot) as its figure.
+
+## 18. Sense replica without an off partner (review row N4)
+
+**Failed.** The ratio error's mean over 30 samples was -2.2% at tt and the
+corners spread from -3.4 to 1.2% (sense bench, schematic), because the main
+off switch takes 105 uA of the tail with the data high (DC operating point,
+tt) and the replica had no such share.
+
+**Fix.** Each replica has an off partner, a switch unit with its gate on VL
+and its drain on OUTB. VL comes from a low-level replica: a tenth of the
+predriver's tail current in a 9.2-square load gives PL within 3 mV of the
+outputs' low level at tt, ss_cold and ff_cold, and a follower equal to the
+VH follower buffers it. A 10-square load gave PL 20 mV low, because the
+replica sink's drain sits 0.6 V above the tail's and carries 8% more. The
+ratio error is now -1.63, 1.17, -1.51 and -2.41% at tt, ss_cold, ss_hot and
+ff_cold (sense bench, schematic). The rest at tt is the laser-side switch's
+own off current with the data low (about 0.6%), which the step loses and
+the replica cannot see, and VH sitting 1.3 mV above the gates' high level.
+
+## 19. IREF pin one follower drop above VGT (review finding F4)
+
+**Failed.** The IREF pin sat 136 mV below VDD at ss_cold and code 0 (sense
+bench, schematic), too little for the transceiver's pfet reference source.
+
+**Cause.** The pin was the VGT buffer's gate, so it sat at VGT plus 0.6 to
+0.66 V. Moving it also moves the bias replica's drain away from the main
+switch's drain: a uniform shift of 0.15 V raised the untrimmed current at
+ff_cold to 8.87 mA, and a native nfet buffer put the pin at 0.85 to 1.2 V and
+the current at 9.65 mA (scratch decks, ideal shift and nfet_03v3_nvt).
+
+**Fix.** A kit-resistor divider sets PINREF at 0.76 VDD, near the main
+switch's drain, and an lvt pair with resistor loads compares the pin with it
+and drives the VGT buffer's gate. A 36 pF MIM at the pin is the dominant
+pole. The pin keeps at least 310 mV at every locked corner and every code
+(DC operating points of codes 0 to 31) and 346 mV at code 18 at ss_cold
+(sense bench, schematic). A high-gain version with an integrating output
+settled too slowly for the trim bench's 40 ns, and a reference biased from
+VBN moved 40 mV when the data started, so both were dropped. The slower loop
+(22 to 38 MHz) costs 0.3 to 0.5 points of overshoot in the 28 ns corner
+bench, which starts from code 0.
+
+## 20. Mirror loop margin below its target
+
+**Failed.** The loop's phase margin is 65.2 to 68.8 degrees at the locked
+corners (loop bench, schematic), above the 60-degree limit but short of the
+70-degree design target.
+
+**Cause.** The tail units of 70 um x 0.35 um double the bias replica's gate
+capacitance, so the pole at its tap TGB (about 8 kohm with that gate) moved
+down toward the loop's crossover.
+
+**Fix.** None in this release. The margin is listed against its target.
