@@ -8,9 +8,11 @@ sortail design review
 The plan was reviewed before design work, and again after the first circuit
 changed it. Each row gives the failing case, its severity, the fix (or the
 reason for none) and the run that covers it. Rows R1 to R11 come from the
-first review of the plan, rows C1 to C4 from a second reading of the plan, and
+first review of the plan, rows C1 to C4 from a second reading of the plan,
 rows N1 to N8 from the review of the changed plan (a bias replica in the
-core, a compensated divider and the sizes of the first circuit). The second
+core, a compensated divider and the sizes of the first circuit), and rows F1
+to F6 from the review of the first circuit's netlists, benches and
+waveforms. The second
 and third were made by reading the specification and the plan and by short
 simulations of sub-circuits built from the plan, not of the project's
 netlists.
@@ -195,3 +197,48 @@ netlists.
      - Already handled: the trim bench runs test mode and normal mode
        with the same code at the corner's own conditions.
      - trim bench imod_ma against imod_test_ma
+   * - F1
+     - The fall is 139.8 ps at ss_hot against 150 ps, and the switch gates
+       fall in 210 ps. A larger predriver swing does not speed the fall.
+     - likely misses a row once extracted
+     - The predriver's 139 ohm pole on 600 um followers and the 87 ohm
+       damping resistor slowed the gates, not the sinks. 69 ohm at 3.6 mA,
+       320 um followers at 2 mA, 37 ohm damping (design notes, section 16).
+     - corner bench at every corner, on the extracted core
+   * - F2
+     - At equal overshoot the switched tail is no faster than a constant
+       tail.
+     - the technique is not shown
+     - The constant-tail variant is a bench (``make constant``). Three
+       attempts at larger AC shares reached a 10.6% gain at ss_hot but
+       overshot 8% at ss_cold, so the compensated divider is kept and the
+       gain is 1.4 to 1.5% (design notes, section 17). The 10% target is
+       not met.
+     - constant bench at tt and ss_hot
+   * - F3
+     - A trimmed part carries the sense ratio's mismatch: 30 samples at
+       tt spread from -6.91 to 1.16%, mean -2.66%.
+     - misses a row
+     - Tail units of twice the area and wider divider resistors for the
+       sigma (design notes, section 14), and off partners for both
+       replicas for the mean (section 18).
+     - imod_trimmed_mismatch and sense_ratio_mismatch (30 samples)
+   * - F4
+     - The IREF pin is 136 mV below VDD at ss_cold and code 0.
+     - blocks integration
+     - A pin amplifier holds the pin at 0.76 VDD, at least 310 mV below
+       VDD at every locked corner and code (design notes, section 19).
+     - sense bench iref_room_mv at every corner
+   * - F5
+     - DAC bits made with m share one mismatch draw.
+     - false pass risk
+     - Every one of the 31 DAC units is its own instance.
+     - imod_trimmed_mismatch
+   * - F6
+     - matplotlib was not installed, a bench named the kit by its path,
+       and the typ bench subtracted the normal-mode sense current.
+     - breaks a fresh machine, flatters a figure
+     - requirements.txt installs matplotlib, the kit is taken from
+       $PDK_ROOT, and the typ bench counts the sense current (design
+       notes, section 15).
+     - CI on a clean clone, which makes the plot again under build/
