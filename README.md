@@ -9,34 +9,42 @@ so the tail current dips with A at each crossover. A production tester trims
 the current through a serial test register and a 1:20 sense replica routed to
 the ATEST pin.
 
-This release is the first circuit. Every analog block is on transistors and
-every transistor row of the specification has its testbench, but the core is
-not drawn yet and the model, the register's own bench and flow, and the
-planted faults are not built (section 6).
+The core (switch, tail, divider and both replicas) is drawn by a klayout.db
+script and simulated extracted. The Python model, the register's own bench
+and flow, and the datasheet are not built yet (section 6).
 
 ## 1. Block diagram
 
 ```
  DINP/DINN ─► predriver ─PDP/PDN─► level_shift ─GP/GN─► core: switch M1/M2 ─► OUT (laser cathode)
  (CML)        R-loaded CML         lvt followers         │  tail, 20 units          OUTB ─► 20 ohm ─► VDD
-              IBIAS diode (VBN)    VH replica follower   │  divider VGT─TG─A, speed-up capacitor
-                                                         │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
+              IBIAS diode (VBN)    VH, VL replica        │  divider VGT─TG─A, speed-up capacitor
+              PL low-level replica followers             │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
                                                          │  bias replica ─ IREF node
- IREF ─────────────────────────────────────────────────► mirror_dac: VGT buffer, loop capacitor, 5-bit DAC on VBN
+ IREF ─────────────────────────────────────────────────► mirror_dac: pin amplifier, VGT buffer, 5-bit DAC on VBN
  CSB SCK SDI RST_N ─► sortail_ctrl (TRIM[4:0], TEST) ─► sky130_fd_sc_hd__buf_2 ─► DAC and mux
 ```
 
 IREF less the DAC current flows into the drain of a bias replica in the core
-(one switch unit on VH, one tail unit, one divider unit). A follower from that
-drain drives VGT, so the mirror loop holds the bias replica's switch current
-and the main switch carries 20 times it, whatever the dividers draw. The
-mirror loop is the one feedback loop in the macro. No block is self-biased,
-because every bias comes from IREF or IBIAS, so no start-up row applies.
+(a switch unit on VH, an off switch unit on VL, one tail unit and one divider
+unit). An amplifier compares that drain, the IREF pin, with 0.76 VDD and
+drives the VGT buffer, so the mirror loop holds the bias replica's switch
+current and the main switch carries 20 times it, whatever the dividers draw.
+The pin then sits near the main switch's drain and keeps at least 310 mV for
+the reference source at every corner and code. The mirror loop is the one
+feedback loop in the macro. No block is self-biased, because every bias comes
+from IREF or IBIAS, so no start-up row applies.
 
-Each divider unit has a speed-up capacitor across its bottom resistor. An
-ohmic divider fast enough on its own would need about 60 ohm in all and some
-10 mA of DC current on the 1.2 pF tail gate, so the capacitor sets the share
-of the dip that reaches the tail gate (sortail design notes, section 2).
+Each replica is a scaled copy of the on-state switch: a switch unit on VH
+(the gates' high level), an off switch unit on VL (their low level), a tail
+unit and a divider unit. VH and VL come from followers equal to a tenth of
+the main ones, on VDD and on PL, a predriver branch that carries a tenth of
+its tail current through about ten times its load.
+
+Each divider unit has a speed-up capacitor across its bottom resistor, which
+makes the divider pass 0.25 of A to the tail gate from DC to 10 GHz. An ohmic
+divider fast enough on its own would need about 60 ohm in all and some 10 mA
+of DC current on the tail gate (sortail design notes, section 2).
 
 ## 2. Results
 
@@ -116,13 +124,15 @@ make test
 Both install the Python packages of requirements.txt and compile the test
 register for ngspice's d_cosim first. `make test` runs the pytest tests and
 then `signoff run` on each configuration in signoff/. Further targets are
-`make corner CORNER=ss_cold`, `make trim CORNER=ss_cold`, `make sense` and
-`make loop`.
+`make corner CORNER=ss_cold`, `make trim CORNER=ss_cold`, `make sense`,
+`make loop`, `make constant CORNER=ss_hot` (section 2.2), `make layout` (the
+drawn core and its picture) and `make crossings` (section 2.3, outside CI).
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine image with ngspice 45, Icarus Verilog and the SKY130 kit under
-$PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. This release ends
-in SIGNOFF OPEN, because the rows and parts of section 6 are still open.
+$PDK_ROOT, and on `$PYTHON_EXE`, a Python with the klayout module, for the
+layout. Only a last line of SIGNOFF PASS is signed off. signoff/sortail.toml
+ends in SIGNOFF OPEN, because the rows and parts of section 6 are still open.
 
 ## 4. Ports
 
@@ -133,7 +143,7 @@ source and both reference currents belong to the testbenches.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | core supply |
 | DINP, DINN | input | CML, high at VDD, 0.4 V swing | data |
-| IREF | input | 500 uA into the pin, pin at 1.28 to 1.55 V | mirror reference, drain of the bias replica |
+| IREF | input | 500 uA into the pin, held at 0.76 VDD (1.33 to 1.40 V), at least 310 mV below VDD at every corner and code | mirror reference, drain of the bias replica |
 | IBIAS | input | 100 uA into the pin | predriver, followers and DAC bias |
 | OUT | output | 1.25 to 1.75 V | laser cathode |
 | ATEST | analog | forced by the tester at vlaser - 1.5 V | sense current in test mode |
