@@ -4,7 +4,8 @@
 * Switch gates as the followers leave them in a run of ones, drains at the
 * laser's and the tester's levels. gate_high and vgt_level come from the
 * corner, and the low gate sits a full predriver swing below the high one.
-.param gate_low  = {gate_high - 0.6}
+* VL, the off partners' gate, is held at that low level.
+.param gate_low  = {gate_high - 0.25}
 .param cathode   = 1.4
 .param mux_drop  = 0.12
 
@@ -16,6 +17,8 @@ VGN    gn_s  0     {gate_low}
 RGN    gn_s  gn    87
 VVH    vh_s  0     {gate_high}
 RVH    vh_s  vh    500
+VVL    vl_s  0     {gate_low}
+RVL    vl_s  vl    500
 VVGT   vgt_s 0     {vgt_level}
 RVGT   vgt_s vgt   100
 
@@ -28,7 +31,7 @@ RSNS   sns_s sns   300
 VXREF  xref_s 0    {cathode - 0.05}
 RXREF  xref_s xref 1k
 
-Xcore  out outb gp gn vh vgt sns xref 0 core
+Xcore  out outb gp gn vh vl vgt sns xref 0 core
 
 .control
 set num_threads=1

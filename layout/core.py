@@ -13,45 +13,52 @@ import klayout.db as db
 SWITCH_FINGER_W = 10.0      # XM1, XM2
 SWITCH_FINGERS  = 40
 SWITCH_L        = 0.15
-REPLICA_FINGERS = 2         # XMR, XMB, fingers of SWITCH_FINGER_W
+REPLICA_FINGERS = 2         # XMR, XMB, XMRO, XMBO, fingers of SWITCH_FINGER_W
 TAIL_UNITS      = 20        # XT1 to XT20, besides XTR and XTB
-TAIL_FINGER_W   = 25.0
+TAIL_FINGER_W   = 35.0
 TAIL_FINGERS    = 2
-TAIL_L          = 0.25
-TAIL_DUMMIES    = 1         # at each end of the tail array
-RES_W           = 0.35      # XRT*, XRB*
-RES_TOP_L       = 9.79
-RES_BOTTOM_L    = 31.3
-CAP_SIDE        = 2.35      # XCB*, square
+TAIL_L          = 0.35
+TAIL_DUMMIES    = 1         # at each end of each tail half
+RES_W           = 0.69      # XRT*, XRB*
+RES_TOP_L       = 21.6
+RES_BOTTOM_L    = 67.0
+CAP_SIDE        = 3.6       # XCB*, square
 
 # ---------------------------------------------------------------- drawing
 
-GDS_OUT   = Path("build/layout/core.gds")
-PNG_OUT   = Path("doc/core_layout.png")
-PNG_SIZE  = 640
-LYP       = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+GDS_OUT        = Path("build/layout/core.gds")
+PNG_OUT        = Path("doc/core_layout.png")
+PNG_SIZE       = 640
+LYP            = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-DRAIN_SD  = 0.42            # switch drain strip, narrow for low drain capacitance
-SOURCE_SD = 0.50
-STRIP_M1  = 0.30            # met1 on every strip, 400 uA at most
-TAIL_SD   = 0.50
-RES_SEP   = 0.75            # the two resistors under one tail unit
-A_BAR     = 2.4             # height of the A bar between the rows
-OUT_BUS   = 2.5             # OUT and OUTB buses, each at one end of the switch fingers
-VSS_BUS   = 4.0
-ROW_GAP   = 0.4             # diffusion edge to the A bar
-BAR_LOW   = 0.15            # diffusion edge to a gate bar
-BAR_HIGH  = 0.62
-RES_DROP  = 2.2             # tail diffusion to the top of the resistors, past a tap line
-CAP_DROP  = 3.0             # top of the resistors to the first capacitor row
-CAP_SPACE = 0.84
-PLATE_GAP = 1.3             # between bottom plates of different nets
-REPLICA_X = 1.05            # AR and AB met4 lines, each side of the centre
-SPLIT_GAP = 1.0             # switch halves to the replica switches
-VH_GAP    = 1.4             # between the replica switches, room for the VH contact
-RING_GAP  = 1.5
-RING_W    = 0.5
-GRID      = 5               # nm
+DRAIN_SD       = 0.42           # switch drain strip, narrow for low drain capacitance
+SOURCE_SD      = 0.50
+STRIP_M1       = 0.30           # met1 on every strip, 400 uA at most
+LI_INSET       = 0.08           # li kept off the gates beside a strip
+TAIL_DRAIN_SD  = 0.29           # node A, as narrow as its contacts allow
+TAIL_SOURCE_SD = 0.81           # sets the unit pitch of 1.8 for two resistors
+TAP_SPACE      = 0.55           # tail diffusion to a tap column
+TAP_W          = 0.5
+RES_SEP        = 0.9            # resistor pitch
+RES_SPACE      = 0.21           # between resistor bodies (poly.2)
+A_BAR          = 2.4            # height of the A bar between the rows
+OUT_BUS        = 2.5            # OUT and OUTB buses, each at one end of the switch fingers
+VSS_BUS        = 4.0
+ROW_GAP        = 0.4            # diffusion edge to the A bar
+BAR_LOW        = 0.15           # diffusion edge to a gate bar
+BAR_HIGH       = 0.62
+RES_DROP       = 2.2            # tail diffusion to the top of the resistors, room for straps and jogs
+CAP_DROP       = 3.0            # top of the resistors to the first capacitor row
+CAP_SPACE      = 0.84
+CAP_ROWS       = 5              # main capacitors of one side, rows of a block
+CAP_ROW_SPACE  = 1.24           # row gap, see capacitors()
+PLATE_GAP      = 1.3            # between bottom plates of different nets
+A_LINE         = 0.4            # met4 lines of A, AR and AB through the divider
+SPLIT_GAP      = 1.0            # switch halves to the replica switches
+VH_GAP         = 1.4            # between the replica switches, room for the VH contact
+RING_GAP       = 1.5
+RING_W         = 0.5
+GRID           = 5              # nm
 
 LAYERS = {
     "diff":    (65, 20), "tap":  (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -158,16 +165,19 @@ def unit(drain, gate, source, fingers, drain_sd, source_sd, first=True):
     return strips
 
 
-def diffusion(sheet, islands, y0, y1, gate_top, gate_bottom):
+def diffusion(sheet, islands, y0, y1, gate_top, gate_bottom, apart=False):
+    """Diffusion and gates, with implants over all islands or over each island apart."""
     for island in islands:
         sheet.rect("diff", island["x0"], y0, island["x1"], y1)
         for item in island["items"]:
             if item["kind"] == "gate":
                 sheet.rect("poly", item["x0"], gate_bottom, item["x1"], gate_top)
-    x0 = min(island["x0"] for island in islands)
-    x1 = max(island["x1"] for island in islands)
-    sheet.rect("nsdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    sheet.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    spans = [(island["x0"], island["x1"]) for island in islands]
+    if not apart:
+        spans = [(spans[0][0], spans[-1][1])]
+    for x0, x1 in spans:
+        sheet.rect("nsdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        sheet.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
 
 def strip_contacts(sheet, item, y0, y1):
@@ -175,10 +185,11 @@ def strip_contacts(sheet, item, y0, y1):
     middle = (item["x0"] + item["x1"]) / 2
     width = item["x1"] - item["x0"]
     low, high = min(y0, y1), max(y0, y1)
+    half = max(0.085, min(0.165, width / 2 - LI_INSET))
     sheet.cuts("licon", middle - 0.085, low + 0.1, middle + 0.085, high - 0.1, columns=1)
-    sheet.rect("li", middle - 0.165, low + 0.02, middle + 0.165, high - 0.02)
+    sheet.rect("li", middle - half, low + 0.02, middle + half, high - 0.02)
     sheet.cuts("mcon", middle - 0.085, low + 0.1, middle + 0.085, high - 0.1, columns=1)
-    return middle, min(width - 0.06, STRIP_M1)
+    return middle, STRIP_M1
 
 
 def strip_metal(sheet, middle, width, y0, y1):
@@ -231,8 +242,11 @@ def switch_row(sheet, y0):
             strips += unit(drain, gate, "A", 2, DRAIN_SD, SOURCE_SD, first=number == 0)
         return strips
 
-    replica_r = unit("SNS", "VH", "AR", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
-    replica_b = unit("XREF", "VH", "AB", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
+    # each replica with its off partner on the outer side, sharing a source
+    replica_r = (unit("OUTB", "VL", "AR", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
+                 + unit("SNS", "VH", "AR", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD, first=False))
+    replica_b = (unit("XREF", "VH", "AB", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
+                 + unit("OUTB", "VL", "AB", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD, first=False))
     gaps = [SPLIT_GAP, VH_GAP, SPLIT_GAP]
     islands = row([half(halves[0]), replica_r, replica_b, half(halves[1])], SWITCH_L, gaps)
     y1 = y0 + width
@@ -243,14 +257,17 @@ def switch_row(sheet, y0):
     lower = (y0 + 0.2, y0 + 0.2 + OUT_BUS)
     upper = (y1 - 0.2 - OUT_BUS, y1 - 0.2)
     pad_y = (bar0 + bar1) / 2
+    tie = (y0 + width / 2 - 0.5, y0 + width / 2 + 0.5)
     gp = (y1 + 0.9, y1 + 1.6)
     gn = (y1 + 1.9, y1 + 2.6)
+    vl = (y1 + 2.9, y1 + 3.4)
     top = y1 + 3.4
     a_top = y0 - ROW_GAP
     inner = {"AR": islands[1]["items"][-1], "AB": islands[2]["items"][0]}
 
-    # strips and their buses. Only the inner source of each replica reaches
-    # down to its own segment of the A bar; the outer one joins it in met2.
+    # strips and their buses. Only the inner source of each replica island
+    # reaches down to its own segment of the A bar. The others join it in met2
+    # on the tie, clear of the off partner's OUTB pad.
     for island in islands:
         for item in island["items"]:
             if item["kind"] != "strip":
@@ -261,11 +278,14 @@ def switch_row(sheet, y0):
                 reach = a_top - 0.2 if net == "A" or item is inner.get(net) else y0 + 0.02
                 strip_metal(sheet, middle, metal, reach, y1 - 0.02)
                 if net != "A":
-                    sheet.cuts("via1", middle - 0.075, lower[0] + 0.1, middle + 0.075, lower[1] - 0.1, columns=1)
+                    sheet.cuts("via1", middle - 0.075, tie[0] + 0.1, middle + 0.075, tie[1] - 0.1, columns=1)
             else:
                 strip_metal(sheet, middle, metal, y0 + 0.02, y1 - 0.02)
                 span = upper if net in ("OUT", "SNS", "XREF") else lower
                 sheet.cuts("via1", middle - 0.075, span[0] + 0.1, middle + 0.075, span[1] - 0.1, columns=1)
+                if net == "OUTB" and island in islands[1:3]:
+                    sheet.rect("met2", item["x0"], lower[0], item["x1"], lower[1])
+                    sheet.cuts("via2", middle - 0.1, lower[0] + 0.1, middle + 0.1, lower[1] - 0.1, columns=1)
                 if net in ("SNS", "XREF"):
                     sheet.rect("met2", middle - 0.15, upper[0], middle + 0.15, top)
                     sheet.label("met2", net, middle, top - 0.2)
@@ -281,7 +301,7 @@ def switch_row(sheet, y0):
 
     # replica sources joined in met2
     for island in islands[1:3]:
-        sheet.rect("met2", island["x0"], lower[0], island["x1"], lower[1])
+        sheet.rect("met2", island["x0"], tie[0], island["x1"], tie[1])
 
     # gate bars and pads
     sheet.rect("npc", islands[0]["x0"], pad_y - 0.185, islands[-1]["x1"], pad_y + 0.185)
@@ -305,13 +325,25 @@ def switch_row(sheet, y0):
     sheet.label("met1", "GN", x0 + 0.5, sum(gn) / 2)
 
     # replica gates, one bar across both units
-    first = islands[1]["items"][1]["x0"]
-    last = islands[2]["items"][-2]["x1"]
-    sheet.rect("poly", first, bar0, last, bar1)
+    first = 1 + 2 * REPLICA_FINGERS
+    sheet.rect("poly", islands[1]["items"][first]["x0"], bar0, islands[2]["items"][first - 2]["x1"], bar1)
     middle = (islands[1]["x1"] + islands[2]["x0"]) / 2
     gate_contact(sheet, middle, pad_y)
     via_pad(sheet, middle, pad_y, top)
     sheet.label("met2", "VH", middle, top - 0.2)
+
+    # off partners' gates, each its own bar, joined on the VL line in met1
+    pads = []
+    for island, first in ((islands[1], 1), (islands[2], 1 + 2 * REPLICA_FINGERS)):
+        gates = island["items"][first:first + 2 * REPLICA_FINGERS - 1]
+        middle = (gates[0]["x0"] + gates[-1]["x1"]) / 2
+        sheet.rect("poly", gates[0]["x0"], bar0, gates[-1]["x1"], bar1)
+        gate_contact(sheet, middle, pad_y)
+        via_pad(sheet, middle, pad_y, vl[1] - 0.05)
+        sheet.cuts("via1", middle - 0.075, vl[0] + 0.1, middle + 0.075, vl[1] - 0.1, columns=1)
+        pads.append(middle)
+    sheet.rect("met1", pads[0] - 0.16, vl[0], pads[1] + 0.16, vl[1])
+    sheet.label("met1", "VL", pads[0] + 0.5, sum(vl) / 2)
     return islands, inner
 
 
@@ -319,28 +351,41 @@ def switch_row(sheet, y0):
 
 def tail_row(sheet, y1):
     half = TAIL_UNITS // 2
-    roles = ["dummy"] * TAIL_DUMMIES + ["main"] * half + ["R", "B"] + ["main"] * half + ["dummy"] * TAIL_DUMMIES
+    dummies = ["dummy"] * TAIL_DUMMIES
+    sides = [dummies + ["main"] * half + ["R"] + dummies, dummies + ["B"] + ["main"] * half + dummies]
     nets = {"dummy": ("VSS", "VSS"), "main": ("A", "TG"), "R": ("AR", "TGR"), "B": ("AB", "TGB")}
-    strips = []
-    for number, role in enumerate(roles):
-        drain, gate = nets[role]
-        strips += unit(drain, gate, "VSS", TAIL_FINGERS, TAIL_SD, TAIL_SD, first=number == 0)
-    island = row([strips], TAIL_L, 0)[0]
+    lists = []
+    for roles in sides:
+        strips = []
+        for number, role in enumerate(roles):
+            drain, gate = nets[role]
+            strips += unit(drain, gate, "VSS", TAIL_FINGERS, TAIL_DRAIN_SD, TAIL_SOURCE_SD, first=number == 0)
+        lists.append(strips)
+    islands = row(lists, TAIL_L, 2 * TAP_SPACE + TAP_W)
     y0 = y1 - TAIL_FINGER_W
     bar0, bar1 = y0 - BAR_HIGH, y0 - BAR_LOW
     pad_y = (bar0 + bar1) / 2
-    diffusion(sheet, [island], y0, y1, y1 + 0.13, bar0)
-    vss = (y0 + 0.2, y0 + 0.2 + VSS_BUS)
+    diffusion(sheet, islands, y0, y1, y1 + 0.13, bar0, apart=True)
+    vss = (y0 + 1.6, y0 + 1.6 + VSS_BUS)
     a_bottom = y1 + ROW_GAP
 
+    # tap columns at the centre and both ends. Taps above and below a 35 um
+    # finger cannot reach its middle within 15 um, and these columns reach the
+    # whole tail and the switch row.
+    edges = [islands[0]["x0"] - TAP_SPACE - TAP_W, islands[0]["x1"] + TAP_SPACE, islands[1]["x1"] + TAP_SPACE]
+    for x in edges:
+        tap(sheet, x, y0, x + TAP_W, y1, y0 + 0.2, y1 - 0.2)
+
     # units, their drains and gate groups
-    units, items = [], island["items"]
-    for number, role in enumerate(roles):
-        first = 1 + number * 2 * TAIL_FINGERS
-        fingers = items[first:first + 2 * TAIL_FINGERS - 1]
-        middle = (fingers[0]["x0"] + fingers[-1]["x1"]) / 2
-        units.append({"role": role, "x0": fingers[0]["x0"], "x1": fingers[-1]["x1"], "x": middle,
-                      "gate": nets[role][1]})
+    units, items = [], []
+    for island, roles in zip(islands, sides):
+        for number, role in enumerate(roles):
+            first = 1 + number * 2 * TAIL_FINGERS
+            fingers = island["items"][first:first + 2 * TAIL_FINGERS - 1]
+            middle = (fingers[0]["x0"] + fingers[-1]["x1"]) / 2
+            units.append({"role": role, "x0": fingers[0]["x0"], "x1": fingers[-1]["x1"], "x": middle,
+                          "gate": nets[role][1]})
+        items += island["items"]
 
     # strips
     found = {}
@@ -354,6 +399,8 @@ def tail_row(sheet, y1):
         else:
             strip_metal(sheet, middle, metal, y0 + 0.02, y1 - 0.02)
             sheet.cuts("via1", middle - 0.075, vss[0] + 0.1, middle + 0.075, vss[1] - 0.1, columns=1)
+            sheet.rect("met2", middle - 0.15, vss[0], middle + 0.15, vss[1])
+            sheet.cuts("via2", middle - 0.1, vss[0] + 0.1, middle + 0.1, vss[1] - 0.1, columns=1)
 
     # gate bars, one per group of equal gates
     groups = []
@@ -364,7 +411,7 @@ def tail_row(sheet, y1):
         else:
             groups.append({"gate": entry["gate"], "role": entry["role"], "x0": entry["x0"], "x1": entry["x1"],
                            "units": [entry]})
-    sheet.rect("npc", island["x0"], pad_y - 0.185, island["x1"], pad_y + 0.185)
+    sheet.rect("npc", islands[0]["x0"], pad_y - 0.185, islands[-1]["x1"], pad_y + 0.185)
     for group in groups:
         sheet.rect("poly", group["x0"], bar0, group["x1"], bar1)
         for entry in group["units"]:
@@ -395,21 +442,48 @@ def resistor(sheet, x, top, length):
     return bottom
 
 
-def divider(sheet, units, tail_bottom):
+def divider(sheet, units, groups, tail_bottom):
+    """Both resistors of every unit in one array of even pitch, in the units' order.
+
+    The tail's tap column and dummies at the centre are left out of the array,
+    so that the replicas' resistors keep neighbours on both sides. Every unit's
+    resistors then sit 3 um nearer the centre than its tail unit.
+    """
     top = tail_bottom - RES_DROP
+    chosen = [entry for entry in units if entry["role"] != "dummy"]
     heads = []
-    for entry in units:
-        if entry["role"] == "dummy":
-            continue
-        side = -1 if entry["x"] < 0 else 1
-        upper_x = entry["x"] - side * RES_SEP / 2
-        lower_x = entry["x"] + side * RES_SEP / 2
+    for number, entry in enumerate(chosen):
+        x = (number - (len(chosen) - 1) / 2) * 2 * RES_SEP
+        side = -1 if x < 0 else 1
+        upper_x = x - side * RES_SEP / 2
+        lower_x = x + side * RES_SEP / 2
         upper_bottom = resistor(sheet, upper_x, top, RES_TOP_L)
         lower_bottom = resistor(sheet, lower_x, top, RES_BOTTOM_L)
-        for x in (upper_x, lower_x):
-            sheet.rect("met1", x - RES_W / 2, top, x + RES_W / 2, tail_bottom - 1.2)
-        heads.append({"unit": entry, "upper": upper_x, "lower": lower_x,
+        heads.append({"unit": entry, "side": side, "upper": upper_x, "lower": lower_x,
                       "upper_bottom": upper_bottom, "lower_bottom": lower_bottom})
+
+    # upper heads to the gate straps. A main side's heads share a bar and rise
+    # where its strap is above them; a replica's rise to a jog over to its own.
+    half = RES_W / 2
+    strap_low = tail_bottom - 1.2
+    for group in groups:
+        if group["role"] == "dummy":
+            continue
+        side = -1 if group["x0"] < 0 else 1
+        own = [head for head in heads if head["unit"] in group["units"] or
+               (group["role"] == "main" and head["unit"]["role"] == "main" and head["side"] == side)]
+        xs = [x for head in own for x in (head["upper"], head["lower"])]
+        x0, x1 = group["strap"]
+        if group["role"] == "main":
+            sheet.rect("met1", min(xs) - half, top - 0.3, max(xs) + half, top + 0.15)
+            for x in xs:
+                if x0 <= x - half and x + half <= x1:
+                    sheet.rect("met1", x - half, top, x + half, strap_low + 0.1)
+        else:
+            jog = strap_low - 0.45
+            for x in xs:
+                sheet.rect("met1", x - half, top, x + half, jog)
+            sheet.rect("met1", min(xs + [x0]) - half, jog, max(xs + [x1]) + half, strap_low + 0.1)
 
     # implants over the whole array
     every = [x for head in heads for x in (head["upper"], head["lower"])]
@@ -428,7 +502,7 @@ def divider(sheet, units, tail_bottom):
     bottoms = {}
     for net, role in (("A", "main"), ("AR", "R"), ("AB", "B")):
         for side in (-1, 1):
-            xs = [head["lower"] for head in heads if head["unit"]["role"] == role and head["unit"]["x"] * side > 0]
+            xs = [head["lower"] for head in heads if head["unit"]["role"] == role and head["side"] == side]
             if not xs:
                 continue
             bottoms[(net, side)] = (min(xs) - RES_W / 2, max(xs) + RES_W / 2)
@@ -436,22 +510,22 @@ def divider(sheet, units, tail_bottom):
 
 
 def capacitors(sheet, heads, top):
-    """Speed-up capacitors in two rows, the replicas' at the centre of the upper row."""
+    """Speed-up capacitors in a block each side, the replicas' at the centre of the upper row."""
     pitch = CAP_SIDE + CAP_SPACE
     across = PLATE_GAP + 0.28
-    columns = (TAIL_UNITS // 2 + 1) // 2
-    row_top = [top - CAP_DROP, top - CAP_DROP - pitch]
+    columns = TAIL_UNITS // 2 // CAP_ROWS
+    row_top = [top - CAP_DROP - line * (CAP_SIDE + CAP_ROW_SPACE) for line in range(CAP_ROWS)]
     replica_edge = across / 2
     block_edge = replica_edge + CAP_SIDE + across
     squares, plates = [], {}
     for side in (-1, 1):
         xs = [side * (block_edge + k * pitch) for k in range(columns)]
         spans = [(min(x, x + side * CAP_SIDE), max(x, x + side * CAP_SIDE)) for x in xs]
-        for line in range(2):
+        for y1 in row_top:
             for span in spans:
-                squares.append(("A", span, row_top[line]))
+                squares.append(("A", span, y1))
         plates[("TG", side)] = (min(s[0] for s in spans) - 0.14, max(s[1] for s in spans) + 0.14,
-                                row_top[1] - CAP_SIDE - 0.14, row_top[0] + 0.14)
+                                row_top[-1] - CAP_SIDE - 0.14, row_top[0] + 0.14)
         top_net, bottom_net = ("AR", "TGR") if side < 0 else ("AB", "TGB")
         span = (min(side * replica_edge, side * (replica_edge + CAP_SIDE)),
                 max(side * replica_edge, side * (replica_edge + CAP_SIDE)))
@@ -482,10 +556,11 @@ def capacitors(sheet, heads, top):
 
     # the two main plates joined under the replicas
     left, right = plates[("TG", -1)], plates[("TG", 1)]
-    replica_bottom = row_top[0] - CAP_SIDE - 0.14
-    sheet.rect("met3", left[1] - 0.1, left[2], right[0] + 0.1, replica_bottom - PLATE_GAP - 0.2)
+    sheet.rect("met3", left[1] - 0.1, left[2], right[0] + 0.1, left[2] + 1.0)
 
-    # A top plates joined per row and block
+    # A top plates joined per row and block. The 3.6 um plates are large metal4,
+    # and a row gap of 0.84 um would leave the two 0.4 um halos on the A line
+    # 0.04 um apart (met4.5a), so the rows are 1.24 um apart.
     for side in (-1, 1):
         x0, x1 = plates[("TG", side)][0] + 0.14, plates[("TG", side)][1] - 0.14
         for y1 in row_top:
@@ -498,7 +573,10 @@ def capacitors(sheet, heads, top):
 def draw():
     if SWITCH_FINGERS % 4 or TAIL_UNITS % 4 or TAIL_FINGERS % 2:
         raise SystemExit("the switch fingers and tail units must come in fours, the tail fingers in pairs")
-    if TAIL_FINGERS * (TAIL_L + TAIL_SD) < 2 * RES_SEP:
+    if TAIL_UNITS // 2 % CAP_ROWS:
+        raise SystemExit("the capacitor rows must divide each side's capacitors evenly")
+    pitch = TAIL_FINGERS * TAIL_L + TAIL_DRAIN_SD + TAIL_SOURCE_SD
+    if pitch < 2 * RES_SEP - 1e-6 or RES_SEP - RES_W < RES_SPACE - 1e-6:
         raise SystemExit("a tail unit is narrower than the two resistors drawn under it")
     sheet = Sheet("core")
     switch, switch_inner = switch_row(sheet, 0.0)
@@ -509,14 +587,13 @@ def draw():
 
     # A bar and the replica sources between the rows
     reach = {}
-    for net, centre in (("AR", -REPLICA_X), ("AB", REPLICA_X)):
+    for net in ("AR", "AB"):
         strips = [switch_inner[net]] + tail_found[net]
-        x0 = min([item["x0"] for item in strips] + [centre - 0.3])
-        x1 = max([item["x1"] for item in strips] + [centre + 0.3])
-        reach[net] = (x0, x1, centre)
+        x0 = min(item["x0"] for item in strips)
+        x1 = max(item["x1"] for item in strips)
+        reach[net] = (x0, x1)
         sheet.rect("met1", x0, a_low, x1, a_top)
         sheet.label("met1", net, (x0 + x1) / 2, a_top - 0.3)
-        sheet.stack(centre, a_low + 0.6, "met1", "met4")
     switch_x0, switch_x1 = switch[0]["x0"], switch[-1]["x1"]
     left_end = reach["AR"][0] - 0.4
     right_start = reach["AB"][1] + 0.4
@@ -529,7 +606,7 @@ def draw():
         sheet.cuts("via1", x - 0.4, bridge[0] + 0.05, x + 0.4, bridge[1] - 0.05)
 
     # divider and speed-up capacitors
-    top, heads, bottoms = divider(sheet, units, tail_bottom)
+    top, heads, bottoms = divider(sheet, units, groups, tail_bottom)
     plates = capacitors(sheet, heads, top)
 
     # labels of the gate straps
@@ -541,39 +618,45 @@ def draw():
     main = [group for group in groups if group["role"] == "main"]
     sheet.label("met1", "TG", main[0]["strap"][0] + 0.5, tail_bottom - 0.8)
 
-    # A, AR and AB down to the capacitors and the bottom resistor heads
+    # A, AR and AB from the bottom resistor heads, past the capacitors, up to
+    # the lower end of one of their own tail drains. Node A then carries no
+    # line over the tail.
     bottom_y = heads[0]["lower_bottom"]
     line = (bottom_y - 1.0, bottom_y + 0.1)
-    a_lines = {}
-    for side in (-1, 1):
-        x0, x1 = plates[("TG", side)][0], plates[("TG", side)][1]
-        a_lines[side] = (x0 + x1) / 2
+    drop = tail_bottom + 0.6
     for (net, side), (x0, x1) in bottoms.items():
-        centre = a_lines[side] if net == "A" else reach[net][2]
-        x0, x1 = min(x0, centre - 0.3), max(x1, centre + 0.3)
-        sheet.rect("met1", x0, line[0], x1, line[1])
-        sheet.stack(centre, line[0] + 0.4, "met1", "met4")
-        width = 1.0 if net == "A" else 0.4
-        sheet.rect("met4", centre - width / 2, line[0] + 0.1, centre + width / 2, a_low + 0.8)
         if net == "A":
-            sheet.stack(centre, a_low + 0.6, "met1", "met4", columns=2, rows=2)
+            foot = (plates[("TG", side)][0] + plates[("TG", side)][1]) / 2
+            drain = min(tail_found["A"], key=lambda item: abs((item["x0"] + item["x1"]) / 2 - foot))
+            width = CAP_SPACE + 1.0
+        else:
+            foot = min(max(reach[net][0], x0 + 0.3), x1 - 0.3)
+            drain = tail_found[net][0]
+            width = A_LINE
+        centre = (drain["x0"] + drain["x1"]) / 2
+        sheet.rect("met1", x0, line[0], x1, line[1])
+        sheet.stack(foot, line[0] + 0.4, "met1", "met4")
+        sheet.rect("met4", foot - width / 2, line[0] + 0.1, foot + width / 2, drop + 0.3)
+        sheet.rect("met4", min(foot, centre) - A_LINE / 2, drop - 0.3, max(foot, centre) + A_LINE / 2, drop + 0.3)
+        sheet.stack(centre, drop, "met1", "met4")
 
-    # substrate ring and two tap lines, so that no n-diffusion is 15 um from a tap
+    # substrate ring. The tail's tap columns keep every n-diffusion within 15 um
+    # of a tap, so no tap line runs under the A bar to load node A.
     box = sheet.cell.bbox().enlarged(nm(RING_GAP), nm(RING_GAP))
     x0, y0, x1, y1 = box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
     inner = RING_W + 0.2
-    tap(sheet, x0, y0, x1, y0 + RING_W, x0, x1, metal=True)
-    tap(sheet, x0, y1 - RING_W, x1, y1, x0, x1, metal=True)
+    tap(sheet, x0, y0, x1, y0 + RING_W, x0 + 0.2, x1 - 0.2, metal=True)
+    tap(sheet, x0, y1 - RING_W, x1, y1, x0 + 0.2, x1 - 0.2, metal=True)
     tap(sheet, x0, y0, x0 + RING_W, y1, y0 + inner, y1 - inner, metal=True)
     tap(sheet, x1 - RING_W, y0, x1, y1, y0 + inner, y1 - inner, metal=True)
-    for low in (a_low + 0.05, tail_bottom - 1.5):
-        tap(sheet, x0, low, x1, low + 0.4, x0 + inner, x1 - inner)
 
-    # tail VSS bus out to the ring
-    sheet.rect("met2", x0, vss[0], x1, vss[1])
+    # tail VSS bus out to the ring, in met3 to keep it away from the A strips
+    sheet.rect("met3", x0, vss[0], x1, vss[1])
     for x in (x0, x1 - RING_W):
         sheet.cuts("via1", x + 0.1, vss[0] + 0.1, x + RING_W - 0.1, vss[1] - 0.1)
-    sheet.label("met2", "VSS", x0 + 2.0, (vss[0] + vss[1]) / 2)
+        sheet.rect("met2", x, vss[0], x + RING_W, vss[1])
+        sheet.cuts("via2", x + 0.1, vss[0] + 0.1, x + RING_W - 0.1, vss[1] - 0.1)
+    sheet.label("met3", "VSS", x0 + 2.0, (vss[0] + vss[1]) / 2)
     return sheet
 
 
