@@ -45,11 +45,13 @@ XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
 +      ad=7.25 as=8.7 pd=60 ps=72
 
 * ---------------------------------------------------------------- loop capacitors
-* CX sets the dominant pole at the bias replica's drain (IREF). With the
-* amplifier's gain of about 3 it must be 36 pF to keep 70 degrees of phase
-* margin at ff_cold, where the loop is fastest. CVGT holds VGT still while
-* the dividers carry the dip.
-XCX    IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=135 l=135
+* CX sets the dominant pole at the bias replica's drain (IREF), 36 pF with
+* the amplifier's gain of about 3. 45 ohm of poly in series with it puts a
+* zero near 100 MHz, which lifts the margin at ff with res high from 59 to
+* 82 degrees (loop bench, crossing corner). CVGT holds VGT still while the
+* dividers carry the dip.
+XCX    IREF CXZ  sky130_fd_pr__cap_mim_m3_1 w=135 l=135
+XRZ    CXZ  VSS  sky130_fd_pr__res_generic_po w=10 l=9
 XCVGT  VGT  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- trim DAC

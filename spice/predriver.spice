@@ -34,11 +34,11 @@ XRLP   VDD  PDP  sky130_fd_pr__res_generic_po w=9 l=12.6
 XRLN   VDD  PDN  sky130_fd_pr__res_generic_po w=9 l=12.6
 
 * low-level replica
-* A tenth of the tail current in ten times the load gives PL at the outputs'
-* low level, for the replicas' off switches in the core. The load is 9.2
-* squares rather than 10, because the sink's drain sits 0.6 V higher than
-* the tail's and carries 8% more (PL within 3 mV of PDN low at tt, ss_cold
-* and ff_cold, DC operating point).
+* A tenth of the tail current in about ten times the load gives PL at the
+* outputs' low level, for the replicas' off switches in the core. The load
+* is 12.9 squares, 9.2 times the outputs' 1.4, because the sink's drain sits
+* 0.6 V above the tail's and carries 8% more (PL within 3 mV of PDN low at
+* tt, ss_cold and ff_cold, DC operating point).
 XMTL   PL   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={itail/100u} l=0.5 nf=2
 +      ad={itail/100u*0.145} as={itail/100u*0.29}
 +      pd={itail/100u+2} ps={itail/100u+4}

@@ -309,9 +309,9 @@ tt) and the replica had no such share.
 
 **Fix.** Each replica has an off partner, a switch unit with its gate on VL
 and its drain on OUTB. VL comes from a low-level replica: a tenth of the
-predriver's tail current in a 9.2-square load gives PL within 3 mV of the
+predriver's tail current in 9.2 times the outputs' load gives PL within 3 mV of the
 outputs' low level at tt, ss_cold and ff_cold, and a follower equal to the
-VH follower buffers it. A 10-square load gave PL 20 mV low, because the
+VH follower buffers it. A load of ten times the outputs' gave PL 20 mV low, because the
 replica sink's drain sits 0.6 V above the tail's and carries 8% more. The
 ratio error is now -1.63, 1.17, -1.51 and -2.41% at tt, ss_cold, ss_hot and
 ff_cold (sense bench, schematic). The rest at tt is the laser-side switch's
@@ -351,3 +351,19 @@ capacitance, so the pole at its tap TGB (about 8 kohm with that gate) moved
 down toward the loop's crossover.
 
 **Fix.** None in this release. The margin is listed against its target.
+
+## 21. Mirror loop margin at ff with res high
+
+**Failed.** The loop's phase margin was 59.2 degrees at code 18 and 54.6
+degrees at code 0 at ff, 1.89 V, -20 C with res and cap high, below the
+60-degree limit (loop bench and a copy of it at other codes, crossing corner,
+schematic, design review of the changed plan). At the locked corners it was
+64.6 to 68.2 degrees.
+
+**Cause.** High poly resistance moves the pair's load pole (BUFG, 2.7 kohm)
+and the bias replica's divider pole down toward the 35 to 44 MHz crossover,
+and the crossover rises with the replica current at low codes.
+
+**Fix.** 45 ohm of poly in series with the 36 pF dominant-pole capacitor
+puts a zero near 100 MHz. The margin is 81.7 degrees at that crossing, 79.8
+at ff_cold and 85.0 at ss_hot (loop bench, code 18, schematic).
