@@ -350,7 +350,8 @@ corners (loop bench, schematic), above the 60-degree limit but short of the
 capacitance, so the pole at its tap TGB (about 8 kohm with that gate) moved
 down toward the loop's crossover.
 
-**Fix.** None in this release. The margin is listed against its target.
+**Fix.** The lead zero of section 21, which brings the margin to 80 to
+85 degrees.
 
 ## 21. Mirror loop margin at ff with res high
 
