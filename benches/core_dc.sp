@@ -12,9 +12,9 @@
 * ---------------------------------------------------------------- sources
 VDD    vdd   0     {vdd}
 VGP    gp_s  0     {gate_high}
-RGP    gp_s  gp    87
+RGP    gp_s  gp    37
 VGN    gn_s  0     {gate_low}
-RGN    gn_s  gn    87
+RGN    gn_s  gn    37
 VVH    vh_s  0     {gate_high}
 RVH    vh_s  vh    500
 VVL    vl_s  0     {gate_low}
