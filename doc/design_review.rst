@@ -12,7 +12,11 @@ first review of the plan, rows C1 to C4 from a second reading of the plan,
 rows N1 to N8 from the review of the changed plan (a bias replica in the
 core, a compensated divider and the sizes of the first circuit), and rows F1
 to F6 from the review of the first circuit's netlists, benches and
-waveforms. The second
+waveforms. Rows G1 to G6 come from the review of the plan as changed by the
+corner and mismatch work (off partners on VL, the IREF pin amplifier, the
+new tail and level-shifter sizes), made by reading the specification and the
+changed plan and by runs of copies of the netlists on the schematic at the
+locked corners and at crossings of the specification's ranges. The second
 and third were made by reading the specification and the plan and by short
 simulations of sub-circuits built from the plan, not of the project's
 netlists.
@@ -242,3 +246,51 @@ netlists.
        $PDK_ROOT, and the typ bench counts the sense current (design
        notes, section 15).
      - CI on a clean clone, which makes the plot again under build/
+   * - G1
+     - Trimmed with a 3.0 V anode and run with 2.85 V, the current is
+       7.32 mA at ff, 1.89 V, -20 C and 7.37 mA at ff, 1.71 V, 85 C,
+       below 7.52 mA. The switch's DIBL moves A with the cathode and the
+       divider passes a quarter of it on, while the bias replica's drain
+       stays at 0.76 VDD.
+     - misses a row at a crossing
+     - Not fixed. A longer switch, a smaller share or a reference that
+       follows the cathode's on-level were proposed. The cases are listed
+       with their figures (design review row N3).
+     - trim bench at the crossings (``make crossings``); listed
+   * - G2
+     - The mirror loop's phase margin is 59.2 degrees at ff with res and
+       cap high at code 18, and 54.6 degrees at code 0.
+     - misses a row at a crossing
+     - 45 ohm in series with the dominant-pole capacitor puts a zero near
+       100 MHz. The margin is 81.7 degrees at that crossing (design notes,
+       section 21).
+     - loop bench at every locked corner and at the crossings
+   * - G3
+     - The core's own bench still instantiated the core without the new
+       VL port, so its configuration could not run.
+     - blocks CI
+     - The bench drives VL at the gates' low level, 0.25 V below the
+       high level.
+     - ``signoff run signoff/core.toml``
+   * - G4
+     - At ff, 85 C the gate swing shrinks to 215 mV and the laser-side
+       switch leaks 2.45% of the current with the data low, which the
+       replica cannot see. The ratio error reaches -4.6%.
+     - margin risk
+     - Not fixed. It adds to G1 at the same crossings.
+     - sense bench at the crossings
+   * - G5
+     - The ratio's sigma is 1.32 to 1.40% (DC, 30 samples at tt and
+       ff_cold), and with the transient's -0.8% and the trim's half step
+       the worst trimmed sample at ff_cold could reach about -5.2%.
+     - margin risk
+     - The mismatch rows are run at tt, where the locked rows put them.
+     - imod_trimmed_mismatch (30 samples)
+   * - G6
+     - The tail margin at ss_cold is 127 mV at code 18 and 104 mV at code
+       0, against the 150 mV design target. The low-level replica's load
+       was described as 9.2 squares instead of 9.2 times the outputs'.
+     - budget error
+     - The margin meets the specification's 100 mV. The load's comment
+       was corrected.
+     - tail_headroom (trim, ss_cold)
