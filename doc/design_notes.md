@@ -368,3 +368,33 @@ and the crossover rises with the replica current at low codes.
 **Fix.** 45 ohm of poly in series with the 36 pF dominant-pole capacitor
 puts a zero near 100 MHz. The margin is 81.7 degrees at that crossing, 79.8
 at ff_cold and 85.0 at ss_hot (loop bench, code 18, schematic).
+
+## 22. Crossing runs
+
+Each block's shortest benches ran once at the crossings of the
+specification's ranges that the locked corners do not pair (`make
+crossings`, benches/crossings.toml, extracted core, one run each, no
+mismatch). Corner bench for the predriver, level shifter and core, sense
+bench for the replicas and the mux, loop bench for the mirror, trim bench
+for the trimmed current.
+
+| Crossing | Rise / fall (ps) | Overshoot (%) | Ratio error (%) | Phase margin (deg) | Trimmed current (mA) | Tail margin (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -20 C, res and cap low, 2.85 V | 60.3 / 90.0 | 3.47 | 0.44 | 82.1 | 7.725 | 127.3 |
+| ff, 1.89 V, -20 C, res and cap high, 3.15 V | 52.0 / 87.5 | 5.21 | -1.40 | 80.8 | 8.207 | 483.1 |
+| ff, 1.71 V, 85 C, res and cap low, 2.85 V | 83.5 / 107.3 | 1.43 | -4.48 | 83.6 | **7.387** | 331.0 |
+| ff, 1.89 V, 85 C, res and cap low, 3.15 V | 82.8 / 109.2 | 1.74 | -5.56 | 85.9 | 7.964 | 502.8 |
+| ss, 1.71 V, -20 C, res and cap high, 3.15 V | 52.5 / 94.8 | 7.40 | -0.63 | 83.6 | 8.181 | 135.9 |
+| ff, 1.89 V, -20 C, res and cap low, 2.85 V | 61.5 / 79.3 | 3.10 | -0.24 | 79.9 | **7.329** | 466.9 |
+
+Every bench decided every bit right. Two trimmed currents miss the
+specification's 7.52 mA, both at ff with a 2.85 V anode. The trim search runs
+with a 3.0 V anode, and 0.15 V less on the cathode moves node A through the
+switch's DIBL, and the tail with it, while the bias replica's drain stays at
+0.76 VDD (design review rows N3 and G1). No fix is in this release: a longer
+switch costs the ss_cold headroom, a smaller share weakens the technique
+further, and a reference that follows the cathode's on-level would carry the
+data pattern into the bias. Both cases are listed in signoff/pending. The
+ratio errors at ff, 85 C (-4.5 and -5.6%) come from the laser-side switch's
+leak with the data low at the narrower 215 mV swing (design review row G4);
+they stay inside 8%.
