@@ -14,6 +14,7 @@ ROOT      = Path(__file__).resolve().parent.parent
 VVP       = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
 LINES     = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
 MARK      = "bench"
+READBACK  = 0.1e-9          # s before the end of a run
 TIMEOUT_S = 1800
 
 SPICEINIT = """set num_threads=1
@@ -45,7 +46,9 @@ def circuit_lines(title, header, netlist, top, conditions=None):
     return lines
 
 
-def register_readback(time):
+def register_readback(end):
+    """Register lines read just before the end, where the last step may fall short."""
+    time = end - READBACK
     lines = [f"meas tran {line}_end find v({line}) at={time:.6g}" for line in LINES]
     lines += [f"echo \"{MARK} {line}_v = $&{line}_end\"" for line in LINES]
     return lines

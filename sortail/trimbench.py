@@ -26,11 +26,14 @@ TESTER_VDD    = 1.8
 TESTER_TEMP   = 27
 TESTER_VLASER = 3.0
 ATEST_DROP    = 1.5         # ATEST forced at vlaser - 1.5 V
-SCK_S         = 4e-9
+SCK_S         = 4e-9        # search runs
 EDGE_S        = 0.2e-9
+FAST_SCK_S    = 1e-9        # pattern runs, so that less time passes before the data
+FAST_EDGE_S   = 0.1e-9
 SETTLE_S      = 40e-9       # mirror loop and mux after the last frame
 WINDOW_S      = 10e-9       # ATEST current averaged over this
 DATA_GAP_S    = 40e-9       # last frame to the first data bit
+MAX_STEP_S    = 25e-12      # settled levels only, so no edge needs finer steps
 
 TAIL_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 TAIL_NODES = ("a", "tg", "vss")     # drain, gate, source of a main tail unit
@@ -94,7 +97,7 @@ def search_deck(header, netlist, code):
 
 def pattern_deck(header, netlist, sequence, vdsat):
     """The corner's own conditions, a frame sequence, then the 32-bit pattern."""
-    serial, end = serial_sources(sequence, SCK_S, EDGE_S)
+    serial, end = serial_sources(sequence, FAST_SCK_S, FAST_EDGE_S)
     stream = replace(make_stream(CORNER32, repeats=2, lead=4, name="trim32"),
                      t0_s=end + DATA_GAP_S)
     data, _ = stream_source(stream)
@@ -106,7 +109,7 @@ def pattern_deck(header, netlist, sequence, vdsat):
         "set wr_vecnames",
         "set numdgt=12",
         f"save i(v.xlas.vlsense) v(xdut.xcore.a) {vdsat} " + " ".join(f"v({line})" for line in LINES),
-        f"tran 2p {stream.stop_s:.6g} 0 10p",
+        f"tran 2p {stream.stop_s:.6g} 0 {MAX_STEP_S:.6g}",
         f"meas tran va avg v(xdut.xcore.a) from={window[0]:.6g} to={window[1]:.6g}",
         f"meas tran vdsat avg {vdsat} from={window[0]:.6g} to={window[1]:.6g}",
         f"echo \"{MARK} a_v = $&va\"",
