@@ -9,7 +9,9 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
-.include benches/register_model.spice
+* signoff substitutes $ROOT here, in the deck, and not in included files
+.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
 .include benches/driver.spice
 .include benches/register_idle.spice
 .include benches/patterns/prbs7.spice

@@ -398,3 +398,21 @@ data pattern into the bias. Both cases are listed in signoff/pending. The
 ratio errors at ff, 85 C (-4.5 and -5.6%) come from the laser-side switch's
 leak with the data low at the narrower 215 mV swing (design review row G4);
 they stay inside 8%.
+
+## 23. The planted fault's runs could not load the register
+
+**Failed.** In CI the planted predriver fault gave no overshoot at any
+corner: ngspice could not open ../../../../../../build/rtl/sortail_ctrl.vvp,
+and the d_cosim register had no inputs.
+
+**Cause.** signoff plants a fault in a copy of the project elsewhere and
+writes its runs three levels deeper under the original build folder, so the
+fixed relative path from the run folder to the compiled RTL no longer
+reached it.
+
+**Fix.** Each deck gives the RTL as $ROOT/build/rtl/sortail_ctrl.vvp in its
+own d_cosim model card. signoff substitutes $ROOT in the deck and links the
+file into the run folder under a lowercase name, which also spares the path
+ngspice's lowercasing (section 7). A copy of the project under a folder with
+capitals in its name ran the corner bench with the register driving TRIM and
+TEST.
