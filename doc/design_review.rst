@@ -216,7 +216,7 @@ netlists.
      - The constant-tail variant is a bench (``make constant``). Three
        attempts at larger AC shares reached a 10.6% gain at ss_hot but
        overshot 8% at ss_cold, so the compensated divider is kept and the
-       gain is 1.4 to 1.5% (design notes, section 17). The 10% target is
+       gain is 0.6% at tt and 1.3% at ss_hot (design notes, section 17). The 10% target is
        not met.
      - constant bench at tt and ss_hot
    * - F3

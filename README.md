@@ -48,67 +48,123 @@ of DC current on the tail gate (sortail design notes, section 2).
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the last
-`signoff run signoff/sortail.toml` before this release. Every figure is from
-the schematic with estimated wire loads, none from an extracted layout or the
-model. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot
-(1.71 V, 85 C) and ff_cold (1.89 V, -20 C).
+### 2.1 Sign-off rows
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+The table gives each row of the specification with the figure of the last
+`signoff run signoff/sortail.toml`, made by `.ci/run` on a clean clone of
+this release. Every bench simulates the core from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated
+wire loads; signoff's own table calls such runs "schematic" because not every
+block is drawn. The corners are tt (1.8 V, 27 C, 3.0 V anode), ss_cold
+(1.71 V, -20 C, 2.85 V), ss_hot (1.71 V, 85 C, 2.85 V) and ff_cold (1.89 V,
+-20 C, 3.15 V).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Modulation current after trim (mA) | 7.52 to 8.48 | 7.85 | 7.70 | 7.73 | 8.10 | trim |
-| Rise, 10 to 90% (ps) | 150 (stretch 100) | 82.8 | 74.0 | 93.7 | 78.1 | corner |
-| Fall, 10 to 90% (ps) | 150 | 118.9 | 114.9 | 139.8 | 101.8 | corner |
-| Overshoot (%) | 8 | 5.38 | 6.91 | 6.52 | 4.33 | corner |
-| Sense ratio error before trim (%) | ±8 | -2.14 | 1.29 | -1.77 | -3.42 | sense |
-| Sense ratio error, 30 mismatch samples at tt (%) | ±8 | -6.91 to 1.16 | | | | sense |
-| Core supply current (mA) | 18 at tt | 12.11 | | | | typ |
-| Tail margin above Vdsat, trimmed (mV) | 100 at ss_cold | | 130.1 | | | trim |
-| Mirror loop phase margin (deg) | 60 | 72.1 | 71.1 | 73.4 | 71.4 | loop |
+| Modulation current after trim (mA) | 7.52 to 8.48 | 7.906 | 7.793 | 7.716 | 8.116 | trim |
+| After trim, 30 mismatch samples at tt (mA) | 7.52 to 8.48 | 7.632 to 8.217 | | | | trim |
+| Rise, 10 to 90% (ps) | 150 (stretch 100) | 62.5 | 53.2 | 70.0 | 59.2 | corner |
+| Fall, 10 to 90% (ps) | 150 | 98.1 | 92.4 | 114.0 | 84.4 | corner |
+| Overshoot (%) | 8 | 3.86 | 7.07 | 5.43 | 2.36 | corner |
+| Sense ratio error before trim (%) | ±8 | -1.61 | 0.99 | -1.65 | -2.20 | sense |
+| Sense ratio error, 30 mismatch samples at tt (%) | ±8 | -4.75 to 2.26 | | | | sense |
+| Core supply current (mA) | 18 at tt | 11.06 | | | | typ |
+| Tail margin above Vdsat, trimmed (mV) | 100 at ss_cold | | 127.4 | | | trim |
+| Mirror loop phase margin (deg) | 60 | 81.7 | 83.6 | 85.0 | 79.8 | loop |
 | PRBS7 bit errors | 0 at tt | 0 | | | | typ |
 | 32-bit pattern bit errors | 0 | 0 | 0 | 0 | 0 | corner |
-| Untrimmed modulation current, code 18 (mA) | reported | 7.95 | 7.70 | 7.73 | 8.50 | sense |
-| Untrimmed, 30 mismatch samples at tt (mA) | reported | 7.57 to 8.24 | | | | sense |
+| Untrimmed modulation current, code 18 (mA) | reported | 8.008 | 7.894 | 7.816 | 8.427 | sense |
+| Untrimmed, 30 mismatch samples at tt (mA) | reported | 7.735 to 8.351 | | | | sense |
 
 The model rows, the register's bench and the flow rows are not measured yet
-(section 6). The worst mismatch sample of the sense ratio, -6.91%, leaves
-little room against 8%, and design review rows R5 and N4 say why.
+(section 6). The supply current counts the sense replica's 0.4 mA in normal
+mode, since the specification excludes only the test-mode sense current.
 
 The trim bench gives these further figures, each from the same run.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Code found at 1.8 V, 27 C, 3.0 V anode | 19 | 18 | 18 | 22 |
-| Residual at the tester (%) | 0.29 | 0.09 | 0.09 | -0.20 |
-| Modulation current in test mode (mA) | 7.85 | 7.70 | 7.73 | 8.10 |
-| Change, test mode to normal mode (%) | 0.0006 | 0.0004 | 0.0004 | 0.0012 |
-
-The corner bench prints the tail dip at each edge. Its depth is the fall of
-one tail unit's current below its settled value within one bit after the
-switch gates cross, and its delay is the time from that crossing to the
-minimum (worst edge of the pattern).
-
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Tail dip depth (%) | 20.3 | 30.0 | 23.5 | 16.9 |
-| Tail dip delay (ps) | 9.0 | 11.2 | 13.0 | 6.8 |
+| Code found at 1.8 V, 27 C, 3.0 V anode | 19 | 19 | 19 | 21 |
+| Residual at the tester (%) | 0.42 | -0.28 | -0.28 | 0.02 |
+| Tail margin above Vdsat (mV) | 307.5 | 127.4 | 151.7 | 483.4 |
+| Change, test mode to normal mode (%) | 0.0004 | 0.0007 | 0.0012 | 0.0005 |
 
 The sense bench prints the headroom chain's DC levels, taken from the
-transient in a run of ones (the laser side on), in test mode at code 18.
+transient in a run of ones, in test mode at code 18, and the IREF pin's
+headroom below VDD.
 
 | Level (V) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | VDD | 1.800 | 1.710 | 1.710 | 1.890 |
-| Switch gate high | 1.141 | 1.004 | 1.044 | 1.239 |
-| Node A | 0.418 | 0.226 | 0.289 | 0.570 |
-| Tail gate TG | 0.671 | 0.721 | 0.680 | 0.663 |
-| VGT | 0.755 | 0.887 | 0.811 | 0.694 |
-| IREF pin (bias replica drain) | 1.354 | 1.548 | 1.419 | 1.280 |
+| Switch gate high | 1.145 | 1.008 | 1.048 | 1.243 |
+| Node A | 0.421 | 0.226 | 0.290 | 0.575 |
+| Tail gate TG | 0.637 | 0.688 | 0.645 | 0.630 |
+| VGT | 0.709 | 0.842 | 0.763 | 0.649 |
+| IREF pin | 1.347 | 1.364 | 1.328 | 1.369 |
+| IREF headroom (mV) | 453 | 346 | 382 | 521 |
 
-![Laser current and tail current at every corner](doc/laser_current.png)
+The corner bench prints the tail gate's dip at each edge: its fall below the
+settled level within one bit after the switch gates cross, and the time from
+that crossing to its minimum (worst edge of the pattern).
 
-The plot is generated by `python3 doc/plots.py` from the corner bench's
-waveforms of the same run.
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Tail gate dip (mV) | 11.4 | 15.0 | 14.4 | 8.7 |
+| Dip delay (ps) | 14.5 | 16.9 | 20.3 | 14.0 |
+
+![Laser current and tail gate at every corner](doc/laser_current.png)
+
+The plot is generated by `python3 doc/plots.py doc` from the corner bench's
+waveforms of the same run. CI makes it again under build/plots/.
+
+### 2.2 Switched tail against a constant tail
+
+`make constant CORNER=name` runs the constant bench. It builds two variants
+of the schematic core: the product, and one with the bottom end of every
+divider (main and replicas) on VGT, so the tail no longer follows A. The
+predriver's tail current of the constant variant is searched, from 0.7, 0.85
+and 1.0 times the product's and then by false position, until its overshoot
+is within 0.3 points of the product's, and both designs' edges are printed.
+
+| Figure | tt, switched | tt, constant | ss_hot, switched | ss_hot, constant |
+|---|---|---|---|---|
+| Predriver tail current (mA) | 3.60 | 3.60 | 3.60 | 3.52 |
+| Rise (ps) | 57.8 | 54.7 | 63.9 | 61.6 |
+| Fall (ps) | 92.5 | 93.1 | 107.1 | 108.6 |
+| Overshoot (%) | 3.76 | 3.95 | 4.90 | 5.04 |
+
+The switched tail shortens the slower edge, the fall, by 0.6% at tt and 1.3%
+at ss_hot (`make constant`, schematic, this release), far short of the 10%
+design target. Larger AC shares of the divider reached 10.6% at ss_hot but
+overshot 8% at ss_cold (sortail design notes, section 17).
+
+### 2.3 Crossings
+
+Each block's shortest benches ran once, outside CI, at six crossings of the
+specification's ranges that the locked corners do not pair (`make
+crossings`, extracted core). Every bit was decided right, the edges stayed
+under 110 ps and the overshoot under 7.4%. Trimmed with the tester's 3.0 V
+anode, a part run with a 2.85 V anode at ff gives 7.33 mA (1.89 V, -20 C)
+and 7.39 mA (1.71 V, 85 C), below the 7.52 mA limit, because the cathode
+level moves node A through the switch's DIBL. Both cases stand in
+signoff/pending. The whole table is in the sortail design notes, section 22.
+
+### 2.4 The drawn core
+
+The core (switch pair, 20 tail units with dummies, both replicas with their
+off partners, dividers and speed-up capacitors) is drawn by
+`layout/core.py`, a klayout.db script, as a 62.7 um x 129.2 um cell
+(8105 um2). The switch's fingers carry the replica switches at their centre,
+and the tail units and both replica tail units sit in one row with dummies
+at its ends and the replicas at its centre. `signoff run signoff/core.toml`
+passes DRC (the kit's KLayout deck and Magic's rules), LVS and the core's
+own DC ratio row (0.02 to 0.15%), and catches the planted layout fault.
+The extraction puts 401 fF of wiring on A, 140 fF on TG, 97 fF on OUT and
+105 fF on OUTB.
+
+![The drawn core](doc/core_layout.png)
+
+The picture is written by `make layout`.
 
 ## 3. Set-up and use
 
@@ -175,21 +231,34 @@ The macro stores no trim. RST_N restores code 18, so the transceiver must
 store each part's code and write it with TEST = 0 after every reset, before
 the laser is used.
 
+The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
+the transceiver's reference source at least 310 mV at every corner and code.
+The trimmed current follows the laser's anode through the cathode level by
+about 3% per 0.15 V at ff (section 2.3), so a part trimmed at a 3.0 V anode
+and run from a 2.85 V rail loses that much.
+
 ## 6. Open items
 
 Everything below stands in signoff/pending, which `signoff run` prints.
 
-- The core is not drawn or extracted, so the rows that the specification
-  judges on the extracted core are judged here on the schematic.
 - The Python model, `make eye` and the model rows (model_rise, dj_stretch)
-  are not built.
+  are not built, nor the planted circuit fault that must move a model
+  figure.
 - The test register's self-checking bench, reset test and OpenROAD flow are
-  not built (logic and flow rows).
-- The datasheet comparison with a constant tail at equal overshoot is not
-  built.
-- No fault is planted yet.
-- The corner crossings (ss with res low, ff with res high, ff at 85 C at both
-  supplies, 1.71 V with a 3.15 V anode) were not run.
+  not built (logic and flow rows), nor the planted logic fault.
+- The datasheet is not written. The comparison it needs runs as `make
+  constant` (section 2.2).
+- Trimmed at the tester's 3.0 V anode, a part run with a 2.85 V anode at ff
+  falls to 7.33 mA (section 2.3). No fix is in this release.
+- At equal overshoot the switched tail beats the constant tail by 0.6 to
+  1.3% on the slower edge, against a 10% design target (section 2.2).
+- The ATEST pfet is 361 to 510 ohm at the ss corners against a 250 ohm
+  design budget.
+
+Two faults are planted and caught: a predriver load drawn at the first
+circuit's squares, which fails the overshoot row (signoff/sortail.toml), and
+missing vias on the replicas' sources in the drawing script, which fails LVS
+(signoff/core.toml).
 
 Design failures met on the way are kept in the sortail design notes, and the
 findings of the plan's reviews in the sortail design review, both under doc/.

@@ -275,7 +275,8 @@ bench, schematic, `signoff sim`).
 **Failed.** The design target asks the switched tail to beat the constant
 tail on the slower edge by 10% at equal overshoot, at tt and ss_hot. The
 product, with a compensated divider of k = 0.25 and 3.6 mA of predriver
-drive, gains 1.44% at tt and 1.52% at ss_hot (constant bench, schematic).
+drive, gains 0.64% at tt and 1.35% at ss_hot (`make constant`, schematic,
+this release).
 
 **Cause.** The overshoot is mostly node A's capacitance, charged through the
 on switch while A follows the rising gate after the crossing. The divider
@@ -297,8 +298,8 @@ capacitor at 5.4 mA: 7.9% at tt and 10.6% at ss_hot, at 6.5 and 7.3%
 overshoot. Its corner bench at ss_cold gave 11.9% overshoot at 4.5 mA and
 13.5% at 5.4 mA, over the 8% limit, and the over-compensated divider's slow
 settling pulled the modulation current 4% low there. The product therefore
-keeps the compensated divider, and the budget stays unmet with 1.4% (tt) and
-1.5% (ss_hot) as its figure.
+keeps the compensated divider, and the budget stays unmet with 0.64% (tt)
+and 1.35% (ss_hot) as its figure.
 
 ## 18. Sense replica without an off partner (review row N4)
 
