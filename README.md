@@ -234,7 +234,7 @@ the laser is used.
 The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
 the transceiver's reference source at least 310 mV at every corner and code.
 The trimmed current follows the laser's anode through the cathode level by
-about 3% per 0.15 V at ff (section 2.3), so a part trimmed at a 3.0 V anode
+about 5% per 0.15 V at ff, -20 C (section 2.3), so a part trimmed at a 3.0 V anode
 and run from a 2.85 V rail loses that much.
 
 ## 6. Open items
