@@ -417,3 +417,32 @@ file into the run folder under a lowercase name, which also spares the path
 ngspice's lowercasing (section 7). A copy of the project under a folder with
 capitals in its name ran the corner bench with the register driving TRIM and
 TEST.
+
+## 24. Design targets left short
+
+Two targets that the corner and mismatch work set are missed by a little.
+Each figure names its run.
+
+**Overshoot at most 6.5% at every corner.** The worst is ss_cold, 7.05% on
+the schematic and 7.07% with the extracted core (corner bench; `.ci/run`),
+against the specification's 8%. Three attempts, each a scratch copy of the
+project run with the corner bench before the pin amplifier was merged:
+
+| Attempt | Overshoot ss_cold (%) | Cost |
+|---|---|---|
+| Predriver tail 3.2 mA instead of 3.6 mA | 5.43 | fall 109.1 ps at ss_hot, ratio error -3.7% at tt (sense bench) |
+| Predriver tail 3.4 mA | 6.20 | fall 108.0 ps at ss_hot, ratio error -2.9% at tt (sense bench) |
+| Gate damping 50 ohm instead of 37 ohm | 5.19 | fall 112.5 ps at ss_hot |
+
+Each traded the overshoot for the fall at ss_hot, which the extraction
+lengthens further (114.0 ps with the extracted core, `.ci/run`), or for the
+off switch's share of the sense ratio. The product keeps 3.6 mA and 37 ohm.
+
+**Mean of the sense ratio's 30 samples within ±1%.** The mean is -1.22% with
+a sigma of 1.64% (sense bench, 30 samples at tt, extracted core, `.ci/run`).
+The larger tail units (section 14) left the mean where it was, the off
+partners (section 18) moved it from about -2.2 to -1.2%, and a smaller
+predriver swing moved it the wrong way (-3.7% at tt at 3.2 mA, above). The
+rest is the laser-side switch's leak with the data low. The trimmed current's
+30 samples lie from 7.632 to 8.217 mA, mean 7.913 mA, inside the ±5% target
+and the specification's ±6% (trim bench, `.ci/run`).
