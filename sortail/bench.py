@@ -6,6 +6,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .kit import STANDARD_CELLS, kit_file
@@ -111,3 +112,17 @@ def run_ngspice(folder, name, deck):
         if bad in log:
             raise BenchError(f"{name}: ngspice said '{bad}', see {folder / name}.log")
     return log
+
+
+# ---------------------------------------------------------------- figures
+
+def report(tool, work, errors):
+    """Print the figures that work() returns, or the error and exit status 1."""
+    try:
+        found = work()
+    except errors as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0

@@ -12,7 +12,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .bench import (LINES, ROOT, BenchError, check_register, circuit_lines, parse_marked,
-                    register_readback, run_ngspice)
+                    register_readback, report, run_ngspice)
 from .frames import Reset, serial_sources
 from .kit import KitError
 from .patterns import CORNER32, make_stream, stream_source
@@ -237,15 +237,10 @@ def main():
     except ValueError:
         print("sortail.constant: SIGNOFF_VDD is not a positive number", file=sys.stderr)
         return 2
-    try:
-        found = compare(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        Path(os.environ["SIGNOFF_DIR"]), vdd)
-    except (BenchError, KitError, WaveformError) as error:
-        print(f"sortail.constant: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return report("sortail.constant",
+                  lambda: compare(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                  Path(os.environ["SIGNOFF_DIR"]), vdd),
+                  (BenchError, KitError, WaveformError))
 
 
 if __name__ == "__main__":

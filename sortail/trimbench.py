@@ -11,7 +11,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .bench import (LINES, MARK, VVP, BenchError, check_register, circuit_lines, parse_marked,
-                    register_readback, run_ngspice)
+                    register_readback, report, run_ngspice)
 from .frames import Reset, frame_word, serial_sources
 from .kit import KitError
 from .patterns import CORNER32, make_stream, stream_source
@@ -183,15 +183,10 @@ def main():
     if not VVP.is_file():
         print(f"sortail.trimbench: {VVP} is missing, run make rtl", file=sys.stderr)
         return 2
-    try:
-        found = procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          Path(os.environ["SIGNOFF_DIR"]))
-    except (BenchError, KitError, TrimError, WaveformError) as error:
-        print(f"sortail.trimbench: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return report("sortail.trimbench",
+                  lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    Path(os.environ["SIGNOFF_DIR"])),
+                  (BenchError, KitError, TrimError, WaveformError))
 
 
 if __name__ == "__main__":

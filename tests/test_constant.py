@@ -118,3 +118,22 @@ def test_match_out_of_reach_fails():
 def test_slower_edge():
     assert Edges(1e-3, 80, 120, 5).slower_ps == 120
     assert Edges(1e-3, 130, 120, 5).slower_ps == 130
+
+
+# ---------------------------------------------------------------- figures
+
+def test_report_prints_figures(capsys):
+    from sortail.bench import report
+    assert report("tool", lambda: {"gain_pct": 1.25, "runs": 4}, (BenchError,)) == 0
+    assert capsys.readouterr().out == "gain_pct = 1.25\nruns = 4\n"
+
+
+def test_report_fails_on_a_known_error(capsys):
+    from sortail.bench import report
+
+    def broken():
+        raise BenchError("no drive matched")
+
+    assert report("tool", broken, (BenchError,)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "tool: no drive matched" in captured.err
