@@ -54,8 +54,8 @@ The table gives each row of the specification with the figure of the last
 `signoff run signoff/sortail.toml`, made by `.ci/run` on a clean clone of
 this release. Every bench simulates the core from its extracted layout
 (capacitance only) and the other blocks from their schematics with estimated
-wire loads; signoff's own table calls such runs "schematic" because not every
-block is drawn. The corners are tt (1.8 V, 27 C, 3.0 V anode), ss_cold
+wire loads. signoff's own table calls such runs "schematic", because not
+every block is drawn. The corners are tt (1.8 V, 27 C, 3.0 V anode), ss_cold
 (1.71 V, -20 C, 2.85 V), ss_hot (1.71 V, 85 C, 2.85 V) and ff_cold (1.89 V,
 -20 C, 3.15 V).
 
@@ -233,9 +233,9 @@ the laser is used.
 
 The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
 the transceiver's reference source at least 310 mV at every corner and code.
-The trimmed current follows the laser's anode through the cathode level by
-about 5% per 0.15 V at ff, -20 C (section 2.3), so a part trimmed at a 3.0 V anode
-and run from a 2.85 V rail loses that much.
+The trimmed current follows the laser's anode through the cathode level, by
+about 5% per 0.15 V at ff, -20 C (section 2.3), so a part trimmed at a 3.0 V
+anode and run from a 2.85 V rail loses that much.
 
 ## 6. Open items
 
