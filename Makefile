@@ -32,18 +32,18 @@ $(SETUP): requirements.txt
 
 # ---------------------------------------------------------------- benches
 
-typ: setup rtl
+typ: setup rtl layout
 	signoff sim $(CONFIG) typ --corner tt
 
-corner sense loop: setup rtl
+corner sense loop: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trim constant: setup rtl
+trim constant: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at every crossing, one run each. Outside CI: the results are
 # kept in the design notes.
-crossings: setup rtl
+crossings: setup rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner \
 	        --out build/crossings/$$bench.$$corner || exit 1; \
