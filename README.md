@@ -177,8 +177,8 @@ make typ
 make test
 ```
 
-Both install the Python packages of requirements.txt and compile the test
-register for ngspice's d_cosim first. `make test` runs the pytest tests and
+Both install the Python packages of requirements.txt, compile the test
+register for ngspice's d_cosim and draw the core first. `make test` runs the pytest tests and
 then `signoff run` on each configuration in signoff/. Further targets are
 `make corner CORNER=ss_cold`, `make trim CORNER=ss_cold`, `make sense`,
 `make loop`, `make constant CORNER=ss_hot` (section 2.2), `make layout` (the
