@@ -87,7 +87,7 @@ The trim bench gives these further figures, each from the same run.
 | Code found at 1.8 V, 27 C, 3.0 V anode | 19 | 19 | 19 | 21 |
 | Residual at the tester (%) | 0.42 | -0.28 | -0.28 | 0.02 |
 | Tail margin above Vdsat (mV) | 307.5 | 127.4 | 151.7 | 483.4 |
-| Change, test mode to normal mode (%) | 0.0004 | 0.0007 | 0.0012 | 0.0005 |
+| Change, test mode to normal mode (%) | 0.0037 | 0.0060 | 0.0088 | 0.0017 |
 
 The sense bench prints the headroom chain's DC levels, taken from the
 transient in a run of ones, in test mode at code 18, and the IREF pin's
