@@ -1,9 +1,11 @@
 # sortail design notes
 
-Each entry is a failure met while building the first circuit: what failed,
-its cause and its fix. Figures name the run that gave them. "Device sweep"
-means a one-off ngspice run of single devices on the kit's models, outside
-the benches.
+Each entry is a failure met while building the circuit: what failed, its
+cause and its fix. Figures name the run that gave them. "Device sweep" means
+a one-off ngspice run of single devices on the kit's models, outside the
+benches. Sections 1 to 13 come from the first circuit and 14 onward from the
+work that closed the corners and drew the core, so a later section's sizes
+replace an earlier one's.
 
 ## 1. Headroom chain short of the planned budget
 
