@@ -154,9 +154,11 @@ signoff/pending. The whole table is in the sortail design notes, section 22.
 The core (switch pair, 20 tail units with dummies, both replicas with their
 off partners, dividers and speed-up capacitors) is drawn by
 `layout/core.py`, a klayout.db script, as a 62.7 um x 129.2 um cell
-(8105 um2). The switch's fingers carry the replica switches at their centre,
-and the tail units and both replica tail units sit in one row with dummies
-at its ends and the replicas at its centre. `signoff run signoff/core.toml`
+(8105 um2). The switch's fingers carry the replica switches at their centre.
+The 20 tail units and both replica tail units sit in one row of two halves
+around a central substrate tap, with the replica units beside the centre and
+a dummy unit at each end of each half, so the replicas share the main
+array's centroid. `signoff run signoff/core.toml`
 passes DRC (the kit's KLayout deck and Magic's rules), LVS and the core's
 own DC ratio row (0.02 to 0.15%), and catches the planted layout fault.
 The extraction puts 401 fF of wiring on A, 140 fF on TG, 97 fF on OUT and
