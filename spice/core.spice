@@ -46,7 +46,9 @@ XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15
 * current on the tail gate, so a speed-up capacitor is placed across each
 * bottom resistor. With the tail's own Cgd, 3.6 um square matches the top
 * resistor's time constant, so the share of A reaching TG is 0.25 from DC to
-* 10 GHz within 2% (AC check at tt, one unit). The capacitor's top plate
+* 10 GHz within 1% (AC check at tt, one unit). The drawing adds 3.8 fF from
+* A to TG per unit, main and replica alike, which lifts the share above
+* 1 GHz to 0.263 on the extracted core (same check). The capacitor's top plate
 * (first terminal) is on A, so the bottom plate's substrate capacitance lands
 * on the tail gate and not on node A.
 XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6

@@ -448,3 +448,16 @@ predriver swing moved it the wrong way (-3.7% at tt at 3.2 mA, above). The
 rest is the laser-side switch's leak with the data low. The trimmed current's
 30 samples lie from 7.632 to 8.217 mA, mean 7.913 mA, inside the ±5% target
 and the specification's ±6% (trim bench, `.ci/run`).
+
+## 25. Wiring capacitance across the divider
+
+**Found.** The extraction puts 76 fF between A and TG, 3.8 fF for each main
+unit, and 3.5 fF between each replica's A and tap (build/signoff/sortail/
+netlists/core.spice of the last `.ci/run`). It sits across the speed-up
+capacitor, so the divider passes 0.263 of A to the tail gate above 1 GHz
+instead of 0.250 (AC check of one unit at tt with 3.8 fF added).
+
+**Kept.** The main and replica units carry nearly the same coupling, so the
+ratio is not touched, and a 5% larger dip only deepens the tail's share of
+the crossover. The speed-up capacitor was not shrunk to compensate, because
+the edge and overshoot rows were judged with the drawing as it is.
