@@ -31,7 +31,8 @@ unit). An amplifier compares that drain, the IREF pin, with 0.76 VDD and
 drives the VGT buffer, so the mirror loop holds the bias replica's switch
 current and the main switch carries 20 times it, whatever the dividers draw.
 The pin then sits near the main switch's drain and keeps at least 310 mV for
-the reference source at every corner and code. The mirror loop is the one
+the reference source at every corner and code (DC operating points of codes
+0 to 31, schematic, sortail design notes, section 19). The mirror loop is the one
 feedback loop in the macro. No block is self-biased, because every bias comes
 from IREF or IBIAS, so no start-up row applies.
 
@@ -42,7 +43,9 @@ the main ones, on VDD and on PL, a predriver branch that carries a tenth of
 its tail current through about ten times its load.
 
 Each divider unit has a speed-up capacitor across its bottom resistor, which
-makes the divider pass 0.25 of A to the tail gate from DC to 10 GHz. An ohmic
+makes the divider pass 0.25 of A to the tail gate from DC to 10 GHz, and
+0.263 above 1 GHz with the drawing's own coupling (AC check of one unit,
+sortail design notes, section 25). An ohmic
 divider fast enough on its own would need about 60 ohm in all and some 10 mA
 of DC current on the tail gate (sortail design notes, section 2).
 
@@ -234,8 +237,8 @@ store each part's code and write it with TEST = 0 after every reset, before
 the laser is used.
 
 The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
-the transceiver's reference source at least 310 mV at every corner and code.
-The trimmed current follows the laser's anode through the cathode level, by
+the transceiver's reference source at least 310 mV at every corner and code
+(346 mV at code 18 at ss_cold, sense bench of the last CI run). The trimmed current follows the laser's anode through the cathode level, by
 about 5% per 0.15 V at ff, -20 C (section 2.3), so a part trimmed at a 3.0 V
 anode and run from a 2.85 V rail loses that much.
 
