@@ -1,0 +1,383 @@
+# ----------------------------------------------------------------------------
+# sortail/model.py
+# Behavioural model of the driver: DAC, edges and jitter
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .patterns import UI_S
+
+BIAS_A    = 2e-3            # bench bias sink through the laser
+STEP_S    = 0.5e-12         # integration step
+Q_1E12    = 7.034           # Gaussian tail at a bit error ratio of 1e-12
+BISECTION = 60
+FAR_V     = 5.0           # reach of the switch tables' top line
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be a positive number, not {value!r}")
+
+
+# ---------------------------------------------------------------- parameters
+
+@dataclass(frozen=True)
+class Edge:
+    """A gate's measured response to one input edge, from 0 to 1.
+
+    time_s counts from the middle of the input ramp. The response is 0
+    before the table and 1 after it.
+    """
+    time_s: np.ndarray
+    share:  np.ndarray
+
+    def __post_init__(self):
+        time = np.array(self.time_s, dtype=float)
+        share = np.array(self.share, dtype=float)
+        if time.ndim != 1 or time.shape != share.shape or time.size < 10:
+            raise ModelError("an edge response needs at least ten matching points")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(share))):
+            raise ModelError("an edge response holds a non-finite value")
+        if np.any(np.diff(time) <= 0):
+            raise ModelError("an edge response's time must increase")
+        object.__setattr__(self, "time_s", time)
+        object.__setattr__(self, "share", share)
+
+    def at(self, time):
+        return np.interp(time, self.time_s, self.share, left=0.0, right=1.0)
+
+    def crossing(self, level):
+        """First time the response reaches level."""
+        above = np.nonzero(self.share >= level)[0]
+        if not above.size or above[0] == 0:
+            raise ModelError(f"the edge response does not rise through {level}")
+        index = above[0]
+        before, after = self.share[index - 1], self.share[index]
+        share = (level - before) / (after - before)
+        return float(self.time_s[index - 1] + share * (self.time_s[index] - self.time_s[index - 1]))
+
+
+@dataclass(frozen=True)
+class Gate:
+    low_v:  float
+    high_v: float
+    rise:   Edge
+    fall:   Edge
+
+
+@dataclass(frozen=True)
+class Switch:
+    """Drain current against gate-source voltage, from a DC sweep."""
+    vgs_v:     np.ndarray
+    current_a: np.ndarray
+
+    def __post_init__(self):
+        vgs = np.array(self.vgs_v, dtype=float)
+        current = np.array(self.current_a, dtype=float)
+        if vgs.ndim != 1 or vgs.shape != current.shape or vgs.size < 3:
+            raise ModelError("a switch table needs at least three matching points")
+        if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current))):
+            raise ModelError("a switch table holds a non-finite value")
+        if np.any(np.diff(vgs) <= 0):
+            raise ModelError("a switch table's voltages must increase")
+        if np.any(np.diff(current) < 0):
+            raise ModelError("a switch table's currents must not fall as the voltage rises")
+        object.__setattr__(self, "vgs_v", vgs)
+        object.__setattr__(self, "current_a", current)
+
+        # Above the table the transconductance at its top holds. A far point
+        # carries that line, so that one interpolation serves both parts.
+        slope = float((current[-1] - current[-2]) / (vgs[-1] - vgs[-2]))
+        object.__setattr__(self, "top_slope", slope)
+        object.__setattr__(self, "_vgs", np.append(vgs, vgs[-1] + FAR_V))
+        object.__setattr__(self, "_current", np.append(current, current[-1] + slope * FAR_V))
+
+    def current(self, vgs):
+        return np.interp(vgs, self._vgs, self._current)
+
+
+@dataclass(frozen=True)
+class Tail:
+    """Tail current, linear in the common-source node A through the divider."""
+    current_a:     float
+    node_v:        float
+    conductance_s: float
+
+    def current(self, node):
+        return self.current_a + self.conductance_s * (np.asarray(node) - self.node_v)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    gate_p:      Gate       # laser side
+    gate_n:      Gate       # off side
+    switch_p:    Switch
+    switch_n:    Switch
+    tail:        Tail
+    node_f:      float      # capacitance of node A
+    laser_tau_s: float      # laser, pad and drain pole of the cathode
+    feed_f:      float = 0.0    # laser-side gate to cathode
+    bias_a:      float = BIAS_A
+
+    def __post_init__(self):
+        _positive("node capacitance", self.node_f)
+        _positive("laser time constant", self.laser_tau_s)
+        for gate in (self.gate_p, self.gate_n):
+            if not gate.high_v > gate.low_v:
+                raise ModelError(f"gate high level {gate.high_v} must lie above its low level {gate.low_v}")
+
+
+# ---------------------------------------------------------------- gate drive
+
+def gate_waveform(times, first_bit, edges, gate, inverted=False):
+    """Gate voltage for data edges given as (centre time, new bit) pairs.
+
+    The laser-side gate rises with the data and the off-side gate (inverted)
+    falls with it. Each edge adds its own measured response, rise or fall.
+    """
+    times = np.asarray(times, dtype=float)
+    share = np.full(times.shape, float(first_bit ^ inverted))
+    for centre, bit in edges:
+        level = bit ^ inverted
+        edge = gate.rise if level else gate.fall
+        first, last = np.searchsorted(times, [centre + edge.time_s[0], centre + edge.time_s[-1]])
+        sign = 1.0 if level else -1.0
+        share[first:last] += sign * edge.at(times[first:last] - centre)
+        share[last:] += sign
+    return gate.low_v + (gate.high_v - gate.low_v) * share
+
+
+def data_edges(bits, ui_s=UI_S, offsets=None):
+    """(centre time, new bit) of every change in bits, each at its bit boundary plus an offset."""
+    found = []
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            shift = 0.0 if offsets is None else float(offsets[index])
+            found.append((index * ui_s + shift, bits[index]))
+    return found
+
+
+# ---------------------------------------------------------------- switch, tail and laser
+
+def node_balance(params, gate_p, gate_n, node):
+    """Current into node A: both switches in, the tail out."""
+    return (params.switch_p.current(gate_p - node) + params.switch_n.current(gate_n - node)
+            - params.tail.current(node))
+
+
+def settled_node(params, gate_p, gate_n):
+    """Node A where the switches carry exactly the tail current, by bisection."""
+    low = np.zeros(np.shape(gate_p)) + min(params.switch_p.vgs_v[0], params.switch_n.vgs_v[0]) - 1.0
+    high = np.maximum(gate_p, gate_n) + 0.0
+    for _ in range(BISECTION):
+        middle = (low + high) / 2
+        positive = node_balance(params, gate_p, gate_n, middle) > 0
+        low = np.where(positive, middle, low)
+        high = np.where(positive, high, middle)
+    return (low + high) / 2
+
+
+def simulate(params, records, ui_s=UI_S, step_s=STEP_S, offsets=None):
+    """Laser current of each record of bits, all records side by side.
+
+    records is a list of equal-length bit lists. offsets, if given, moves
+    each record's edges (same shape as records, in s). Returns the time axis
+    and an array of laser current, one column per record.
+    """
+    records = [list(record) for record in records]
+    if not records or len({len(record) for record in records}) != 1 or len(records[0]) < 2:
+        raise ModelError("records must be two or more bits long and of equal length")
+    for record in records:
+        if any(bit not in (0, 1) for bit in record):
+            raise ModelError("a record bit is not 0 or 1")
+    _positive("UI", ui_s)
+    _positive("step", step_s)
+
+    count = len(records[0])
+    times = np.arange(0.0, count * ui_s, step_s)
+    gate_p = np.empty((times.size, len(records)))
+    gate_n = np.empty_like(gate_p)
+    for column, record in enumerate(records):
+        edges = data_edges(record, ui_s, None if offsets is None else offsets[column])
+        gate_p[:, column] = gate_waveform(times, record[0], edges, params.gate_p)
+        gate_n[:, column] = gate_waveform(times, record[0], edges, params.gate_n, inverted=True)
+
+    # node A: C dA/dt = I1 + I2 - IT, explicit steps well inside its 10 ps time constant
+    node = settled_node(params, gate_p[0], gate_n[0])
+    laser = params.switch_p.current(gate_p[0] - node) + params.bias_a
+    decay = 1 - math.exp(-step_s / params.laser_tau_s)
+    scale = step_s / params.node_f
+    switch_p, switch_n, tail = params.switch_p.current, params.switch_n.current, params.tail
+    output = np.empty_like(gate_p)
+    for index in range(times.size):
+        drain = switch_p(gate_p[index] - node)
+
+        # cathode pole: laser capacitance, pad and drain against the 20 ohm
+        laser = laser + decay * (drain + params.bias_a - laser)
+        output[index] = laser
+        node = node + scale * (drain + switch_n(gate_n[index] - node)
+                               - tail.current_a - tail.conductance_s * (node - tail.node_v))
+    return times, output
+
+
+# ---------------------------------------------------------------- DAC
+
+@dataclass(frozen=True)
+class Dac:
+    """Modulation current against code: the code-0 current less each set bit's weight."""
+    zero_a:    float
+    weights_a: tuple        # bit 0 first
+
+    def current(self, code):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << len(self.weights_a):
+            raise ModelError(f"code {code!r} is outside 0 to {(1 << len(self.weights_a)) - 1}")
+        return self.zero_a - sum(weight for bit, weight in enumerate(self.weights_a) if code >> bit & 1)
+
+    def steps(self):
+        """Current lost from each code to the next, as a share of the current at the lower code."""
+        codes = range((1 << len(self.weights_a)) - 1)
+        return [(self.current(code) - self.current(code + 1)) / self.current(code) for code in codes]
+
+
+# ---------------------------------------------------------------- fitting
+
+def edge_response(time, value, centre_s, low, high, rising, before_s=100e-12, after_s=2e-9):
+    """A gate's response to the input edge centred at centre_s, as a share of its swing.
+
+    The window runs from before_s ahead of the centre to after_s behind it,
+    and its last sample counts as settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ModelError("an edge needs finite samples, one a time point")
+    if not high > low:
+        raise ModelError(f"high level {high} must lie above low level {low}")
+    start, stop = centre_s - before_s, centre_s + after_s
+    if time[0] > start or time[-1] < stop:
+        raise ModelError("the waveform does not cover the edge's window")
+    grid = np.arange(start, stop, 1e-12)
+    share = (np.interp(grid, time, value) - low) / (high - low)
+    if not rising:
+        share = 1 - share
+    if abs(share[0]) > 0.05 or abs(share[-1] - 1) > 0.05:
+        raise ModelError(f"the edge at {centre_s * 1e9:.3f} ns does not settle: "
+                         f"{share[0]:.3f} before, {share[-1]:.3f} after")
+    share = (share - share[0]) / (share[-1] - share[0])
+    return Edge(grid - centre_s, share)
+
+
+def fit_pole(frequency, magnitude):
+    """Gain and time constant of one real pole fitted to |H| (1/|H|^2 is linear in w^2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.shape != magnitude.shape or frequency.size < 3:
+        raise ModelError("a pole fit needs at least three points")
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise ModelError("a pole fit needs positive, finite magnitudes")
+    omega = 2 * math.pi * frequency
+    slope, offset = np.polyfit(omega ** 2, 1 / magnitude ** 2, 1)
+    if not (offset > 0 and slope > 0):
+        raise ModelError("the response does not fall as one pole")
+    gain = 1 / math.sqrt(offset)
+    return gain, math.sqrt(slope) * gain
+
+
+def node_capacitance(frequency, admittance, band):
+    """Mean of Im(Y)/w over the band, in F."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"fewer than two points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    value = float(np.mean(admittance[inside].imag / (2 * math.pi * frequency[inside])))
+    if not value > 0:
+        raise ModelError(f"node capacitance comes out as {value:.3g} F")
+    return value
+
+
+def tail_line(node, tail):
+    node = np.asarray(node, dtype=float)
+    tail = np.asarray(tail, dtype=float)
+    if node.shape != tail.shape or node.size < 3 or np.ptp(node) <= 0:
+        raise ModelError("a tail fit needs three or more points at different node voltages")
+    slope, offset = np.polyfit(node, tail, 1)
+    middle = float(np.mean(node))
+    return Tail(float(offset + slope * middle), middle, float(slope))
+
+
+def switch_table(vgs, current):
+    """A monotonic table from swept points: sorted, equal voltages merged."""
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vgs.shape != current.shape or vgs.size < 3:
+        raise ModelError("a switch sweep needs three or more matching points")
+    order = np.argsort(vgs, kind="stable")
+    vgs, current = vgs[order], current[order]
+    keep = np.concatenate(([True], np.diff(vgs) > 1e-6))
+    return Switch(vgs[keep], np.maximum.accumulate(current[keep]))
+
+
+# ---------------------------------------------------------------- noise and jitter
+
+def noise_rms(frequency, density, band):
+    """rms of a noise density (unit/sqrt(Hz)) over the band, integrated on a log axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ModelError("noise density must be finite and non-negative, one value a frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"fewer than two noise points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    f = frequency[inside]
+    power = density[inside] ** 2 * f
+    return math.sqrt(float(np.trapezoid(power, np.log(f))))
+
+
+def random_jitter(noise_a, slope_a_per_s):
+    """rms time error from current noise at the crossing: noise over the edge slope."""
+    _positive("edge slope", slope_a_per_s)
+    if not (math.isfinite(noise_a) and noise_a >= 0):
+        raise ModelError(f"noise must be finite and non-negative, not {noise_a!r}")
+    return noise_a / slope_a_per_s
+
+
+def total_jitter(deterministic_s, random_s, q=Q_1E12):
+    return deterministic_s + 2 * q * random_s
+
+
+def crossing_offsets(times, current, level, boundaries, ui_s=UI_S):
+    """Each crossing of level, as its time less the nearest boundary, and its slope."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    offset = current - level
+    index = np.nonzero(np.sign(offset[:-1]) * np.sign(offset[1:]) < 0)[0]
+    share = offset[index] / (offset[index] - offset[index + 1])
+    crossing = times[index] + share * (times[index + 1] - times[index])
+    slope = (current[index + 1] - current[index]) / (times[index + 1] - times[index])
+    boundaries = np.asarray(boundaries, dtype=float)
+    nearest = boundaries[np.abs(crossing[:, None] - boundaries[None, :]).argmin(axis=1)]
+    return crossing - nearest, slope
+
+
+def deterministic_jitter(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2:
+        raise ModelError("deterministic jitter needs two or more crossings")
+    return float(offsets.max() - offsets.min())
+
+
+def eye_height(samples, bits):
+    """Lowest one less highest zero, over every record, at one phase."""
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    if samples.shape != bits.shape or bits.all() or not bits.any():
+        raise ModelError("an eye needs both ones and zeros, one sample a bit")
+    return float(samples[bits].min() - samples[~bits].max())
