@@ -17,7 +17,7 @@ CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_hi
                     ss_low_core_high_anode ff_high_core_low_anode
 CROSSING_BENCHES := corner sense loop trim
 
-.PHONY: setup typ corner sense loop trim constant crossings patterns layout pytest signoff plots test clean
+.PHONY: setup typ corner sense loop trim constant logic crossings patterns layout pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -40,6 +40,10 @@ corner sense loop: setup rtl layout
 
 trim constant: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The RTL alone, in Icarus, so no corner and no layout
+logic: setup
+	signoff sim $(CONFIG) logic
 
 # Every bench at every crossing, one run each. Outside CI: the results are
 # kept in the design notes.
