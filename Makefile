@@ -17,7 +17,7 @@ CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_hi
                     ss_low_core_high_anode ff_high_core_low_anode
 CROSSING_BENCHES := corner sense loop trim
 
-.PHONY: setup typ corner sense loop trim constant crossings patterns layout pytest signoff plots test clean
+.PHONY: setup typ corner sense loop trim constant crossings patterns layout flow pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
 
@@ -57,6 +57,11 @@ patterns: setup
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/core.py
+
+# ---------------------------------------------------------------- flow
+
+flow: setup
+	signoff sim $(CONFIG) $@ --out build/signoff/$@
 
 # ---------------------------------------------------------------- tests and sign-off
 

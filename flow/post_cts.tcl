@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# flow/post_cts.tcl
+# Timing repair against the built clock tree
+# ----------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(SORTAIL_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
