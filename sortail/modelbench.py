@@ -299,28 +299,28 @@ def edges(wave, stream):
     return levels, rise, fall, overshoot_pct(wave, stream, levels)
 
 
-def eye(params, noise_a, folder):
+def eye(params, rj, folder):
     """PRBS7 records side by side: the first without jitter gives DJ, the rest carry RJ."""
     stream = make_stream(prbs7(), repeats=1, lead=EYE_LEAD, name="prbs7")
     bits = stream.driven
     random = np.random.default_rng(EYE_SEED)
 
-    # the jitter-free record sets levels, latency, slope and DJ
-    clean = model_wave(params, stream)
+    # Record 0 has no jitter and gives the levels, the latency and DJ. The
+    # others carry random edge offsets of the RJ estimate.
+    shifts = np.zeros((EYE_REPEATS + 1, len(bits)))
+    shifts[1:] = random.normal(0.0, rj, size=(EYE_REPEATS, len(bits)))
+    times, current = model.simulate(params, [bits] * (EYE_REPEATS + 1), stream.ui_s, offsets=shifts)
+    clean = Waveform(["time", LASER], np.column_stack([times, current[:, 0]]), "model")
     levels = measure_levels(clean, stream)
     boundaries = [stream.start(index) + levels.latency_s
                   for index in range(stream.judged_first, stream.judged_first + stream.judged_count + 1)]
     start, stop = boundaries[0] - stream.ui_s / 2, boundaries[-1] - stream.ui_s / 2
-    inside = (clean.time >= start) & (clean.time <= stop)
-    offsets, slopes = model.crossing_offsets(clean.time[inside], clean[LASER][inside], levels.middle,
-                                             boundaries, stream.ui_s)
+    inside = (times >= start) & (times <= stop)
+    offsets, _ = model.crossing_offsets(times[inside], current[inside, 0], levels.middle,
+                                        boundaries, stream.ui_s)
     dj = model.deterministic_jitter(offsets)
-    slope = float(np.min(np.abs(slopes)))
-    rj = model.random_jitter(noise_a, slope)
+    current = current[:, 1:]
 
-    # records with random edge offsets
-    shifts = random.normal(0.0, rj, size=(EYE_REPEATS, len(bits)))
-    times, current = model.simulate(params, [bits] * EYE_REPEATS, stream.ui_s, offsets=shifts)
     judged = np.arange(stream.judged_first, stream.judged_first + stream.judged_count)
     ones = np.array(bits)[judged] == 1
     best = None
@@ -333,8 +333,7 @@ def eye(params, noise_a, folder):
 
     spread = []
     for column in range(EYE_REPEATS):
-        window = (times >= start) & (times <= stop)
-        found, _ = model.crossing_offsets(times[window], current[window, column], levels.middle,
+        found, _ = model.crossing_offsets(times[inside], current[inside, column], levels.middle,
                                           boundaries, stream.ui_s)
         spread.append(found)
     spread = np.concatenate(spread)
@@ -377,7 +376,15 @@ def procedure(header, netlist, folder):
 
     wave = read_waveform(folder / "pattern" / "wave.txt", required=(LASER,))
     _, rise_tr, fall_tr, over_tr = edges(wave, pattern)
-    levels, rise, fall, over = edges(model_wave(params, pattern), pattern)
+    modelled = model_wave(params, pattern)
+    levels, rise, fall, over = edges(modelled, pattern)
+
+    # RJ: output noise at the crossing over the slower edge's slope there
+    span = (pattern.start(pattern.judged_first), pattern.start(pattern.judged_first + pattern.judged_count))
+    inside = (modelled.time >= span[0]) & (modelled.time <= span[1])
+    _, slopes = model.crossing_offsets(modelled.time[inside], modelled[LASER][inside], levels.middle,
+                                       [span[0]], pattern.ui_s)
+    rj = model.random_jitter(noise_a, float(np.min(np.abs(slopes))))
 
     found = {
         "rise_err_pct":             100 * abs(rise / rise_tr - 1),
@@ -389,7 +396,7 @@ def procedure(header, netlist, folder):
         "fall_transistors_ps":      fall_tr,
         "overshoot_transistors_pct": over_tr,
     }
-    found.update(eye(params, noise_a, folder))
+    found.update(eye(params, rj, folder))
     found.update(record)
     return found
 
