@@ -39,8 +39,13 @@ typ: setup rtl layout
 corner sense loop: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trim constant: setup rtl layout
+trim constant model: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The model bench at one corner, then its PRBS7 eye as a PNG in build/eye
+eye: setup rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/eye/$(CORNER)
+	$(PYTHON) doc/plots.py build/eye --eye build/eye/$(CORNER)/spec/model/$(CORNER)/eye.npz --corner $(CORNER)
 
 # The RTL alone, in Icarus, so no corner and no layout
 logic: setup

@@ -200,9 +200,12 @@ def compare(header, netlist, folder, vdd):
     files = write_variants(folder)
     product = product_itail(netlist)
     runs = iter(range(1, 100))
+    folders = {}
 
     def constant_at(itail):
-        return measure(header, netlist, files["constant"], itail, folder / f"constant_{next(runs):02d}", vdd)
+        run = folder / f"constant_{next(runs):02d}"
+        folders[itail] = run.name
+        return measure(header, netlist, files["constant"], itail, run, vdd)
 
     switched = measure(header, netlist, files["switched"], product, folder / "switched", vdd)
     constant, tried = match_overshoot(constant_at, product, switched.overshoot_pct)
@@ -210,6 +213,7 @@ def compare(header, netlist, folder, vdd):
         "itail_ma overshoot_pct rise_ps fall_ps\n"
         + "".join(f"{edges.itail_a * 1e3:.5g} {edges.overshoot_pct:.5g} {edges.rise_ps:.5g} "
                   f"{edges.fall_ps:.5g}\n" for edges in tried))
+    (folder / "matched.txt").write_text(folders[constant.itail_a] + "\n")
     return {
         "switched_itail_ma":      switched.itail_a * 1e3,
         "switched_rise_ps":       switched.rise_ps,

@@ -3,6 +3,7 @@
 # Model parameters from block runs, model against transistors
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -385,6 +386,12 @@ def procedure(header, netlist, folder):
     _, slopes = model.crossing_offsets(modelled.time[inside], modelled[LASER][inside], levels.middle,
                                        [span[0]], pattern.ui_s)
     rj = model.random_jitter(noise_a, float(np.min(np.abs(slopes))))
+
+    # the model's pattern and DAC, for the datasheet's plots
+    np.savetxt(folder / "model_wave.txt", np.column_stack([modelled.time, modelled[LASER]]),
+               header="time i_laser", comments="")
+    (folder / "dac.json").write_text(json.dumps(
+        {"code": list(range(32)), "imod_a": [dac.current(code) for code in range(32)]}) + "\n")
 
     found = {
         "rise_err_pct":             100 * abs(rise / rise_tr - 1),

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# tests/test_model.py
+# Behavioural model and its fitting functions
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sortail import model                                              # noqa: E402
+from sortail.bench import BenchError                                   # noqa: E402
+from sortail.modelbench import edges, model_wave, read_table           # noqa: E402
+from sortail.patterns import make_stream, CORNER32                     # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------- a model with a known answer
+
+def sharp_parameters(laser_tau_s=20e-12, tail_a=8e-3):
+    """Gates that step in 1 ps and a switch that is off below 0.4 V and carries the tail above 0.5 V.
+
+    Node A then follows the higher gate, the laser-side drain current steps,
+    and the laser current is one pole: 10 to 90% in tau ln 9.
+    """
+    edge = model.Edge(np.linspace(-1e-12, 1e-12, 21), np.linspace(0.0, 1.0, 21))
+    gate = model.Gate(0.5, 1.5, edge, edge)
+    switch = model.Switch([0.0, 0.4, 0.5, 0.6], [0.0, 0.0, tail_a, tail_a])
+    tail = model.Tail(tail_a, 0.5, 1e-9)
+    return model.Parameters(gate, gate, switch, switch, tail, node_f=0.05e-12, laser_tau_s=laser_tau_s)
+
+
+def rise_of(params):
+    stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+    _, rise, fall, overshoot = edges(model_wave(params, stream), stream)
+    return rise, fall, overshoot
+
+
+def test_single_pole_edge_known_answer():
+    rise, fall, overshoot = rise_of(sharp_parameters(20e-12))
+    expected = 20 * math.log(9)
+    assert rise == pytest.approx(expected, rel=0.03)
+    assert fall == pytest.approx(expected, rel=0.03)
+    assert overshoot < 0.5
+
+
+def test_single_pole_edge_catches_a_factor_of_two():
+    short, _, _ = rise_of(sharp_parameters(20e-12))
+    long, _, _ = rise_of(sharp_parameters(40e-12))
+    assert long / short == pytest.approx(2.0, rel=0.05)
+
+
+def test_step_is_the_tail_current():
+    stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+    wave = model_wave(sharp_parameters(tail_a=8e-3), stream)
+    levels = edges(wave, stream)[0]
+    assert levels.step == pytest.approx(8e-3, rel=1e-3)
+    assert levels.low == pytest.approx(model.BIAS_A, rel=1e-3)
+
+
+# ---------------------------------------------------------------- DAC
+
+def test_linear_dac_known_answer():
+    dac = model.Dac(10e-3, tuple(0.2e-3 * 2 ** bit for bit in range(5)))
+    assert dac.current(0) == pytest.approx(10e-3)
+    assert dac.current(18) == pytest.approx(10e-3 - 18 * 0.2e-3)
+    assert dac.current(31) == pytest.approx(10e-3 - 31 * 0.2e-3)
+    steps = dac.steps()
+    assert len(steps) == 31
+    assert steps[0] == pytest.approx(0.2e-3 / 10e-3)
+    assert steps[-1] == pytest.approx(0.2e-3 / (10e-3 - 30 * 0.2e-3))
+
+
+def test_dac_catches_a_doubled_bit():
+    good = model.Dac(10e-3, tuple(0.2e-3 * 2 ** bit for bit in range(5)))
+    doubled = model.Dac(10e-3, (0.2e-3, 0.8e-3, 0.8e-3, 1.6e-3, 3.2e-3))
+    assert doubled.current(2) - good.current(2) == pytest.approx(-0.4e-3)
+    assert min(doubled.steps()) < 0 < min(good.steps())
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.0, True])
+def test_dac_refuses_a_bad_code(code):
+    with pytest.raises(model.ModelError):
+        model.Dac(10e-3, (1e-3,) * 5).current(code)
+
+
+# ---------------------------------------------------------------- fits
+
+def test_pole_fit_known_answer():
+    frequency = np.logspace(8, 10.5, 40)
+    magnitude = 0.9 / np.sqrt(1 + (2 * math.pi * frequency * 17e-12) ** 2)
+    gain, tau = model.fit_pole(frequency, magnitude)
+    assert gain == pytest.approx(0.9, rel=1e-6)
+    assert tau == pytest.approx(17e-12, rel=1e-6)
+
+
+def test_pole_fit_catches_a_factor_of_two():
+    frequency = np.logspace(8, 10.5, 40)
+    magnitude = 1 / np.sqrt(1 + (2 * math.pi * frequency * 34e-12) ** 2)
+    _, tau = model.fit_pole(frequency, magnitude)
+    assert tau == pytest.approx(34e-12, rel=1e-6)
+
+
+def test_pole_fit_refuses_a_rising_response():
+    frequency = np.logspace(8, 10, 10)
+    with pytest.raises(model.ModelError):
+        model.fit_pole(frequency, 1 + frequency / 1e10)
+
+
+def test_node_capacitance_known_answer():
+    frequency = np.logspace(9, 11, 41)
+    admittance = 0.1 + 2j * math.pi * frequency * 1.5e-12
+    assert model.node_capacitance(frequency, admittance, (5e9, 2e10)) == pytest.approx(1.5e-12)
+
+
+def test_node_capacitance_needs_points_in_band():
+    frequency = np.logspace(9, 9.5, 5)
+    with pytest.raises(model.ModelError):
+        model.node_capacitance(frequency, 1j * frequency, (5e9, 2e10))
+
+
+def test_tail_line_known_answer():
+    node = np.linspace(0.38, 0.44, 13)
+    tail = model.tail_line(node, 8e-3 + 0.03 * (node - 0.41))
+    assert tail.current(0.41) == pytest.approx(8e-3)
+    assert tail.conductance_s == pytest.approx(0.03)
+
+
+def test_switch_table_sorts_and_merges():
+    switch = model.switch_table([0.6, 0.4, 0.5, 0.5, 0.7], [3e-3, 0.0, 1e-3, 1e-3, 6e-3])
+    assert list(switch.vgs_v) == [0.4, 0.5, 0.6, 0.7]
+    assert switch.current(0.55) == pytest.approx(2e-3)
+    assert switch.current(0.8) == pytest.approx(9e-3)
+
+
+@pytest.mark.parametrize("vgs, current", [
+    ([0.4, 0.5], [0.0, 1e-3]),
+    ([0.4, 0.5, float("nan")], [0.0, 1e-3, 2e-3]),
+    ([0.4, 0.5, 0.6], [0.0, 2e-3, 1e-3]),
+])
+def test_switch_refuses_a_bad_table(vgs, current):
+    with pytest.raises(model.ModelError):
+        model.Switch(vgs, current)
+
+
+def test_edge_response_known_answer():
+    time = np.arange(0, 4e-9, 1e-12)
+    start = 1e-9
+    value = 0.9 + 0.25 * (1 - np.exp(-np.maximum(time - start, 0) / 30e-12))
+    edge = model.edge_response(time, value, start, 0.9, 1.15, rising=True)
+    assert edge.crossing(0.5) == pytest.approx(30e-12 * math.log(2), abs=1.5e-12)
+    falling = model.edge_response(time, 2.05 - value, start, 0.9, 1.15, rising=False)
+    assert falling.crossing(0.5) == pytest.approx(30e-12 * math.log(2), abs=1.5e-12)
+
+
+def test_edge_response_refuses_an_edge_that_does_not_settle():
+    time = np.arange(0, 4e-9, 1e-12)
+    value = 0.9 + 0.25 * np.clip((time - 1e-9) / 3e-9, 0, 1)
+    with pytest.raises(model.ModelError):
+        model.edge_response(time, value, 1e-9, 0.9, 1.15, rising=True)
+
+
+# ---------------------------------------------------------------- noise and jitter
+
+def test_noise_of_a_flat_density():
+    frequency = np.logspace(6, 10, 401)
+    rms = model.noise_rms(frequency, np.full(frequency.shape, 100e-12), (1e6, 1e10))
+    assert rms == pytest.approx(100e-12 * math.sqrt(1e10 - 1e6), rel=1e-3)
+
+
+def test_noise_refuses_a_negative_density():
+    frequency = np.logspace(6, 10, 5)
+    with pytest.raises(model.ModelError):
+        model.noise_rms(frequency, np.array([1, 1, -1, 1, 1.0]), (1e6, 1e10))
+
+
+def test_random_and_total_jitter():
+    rj = model.random_jitter(10e-6, 0.1e-3 / 1e-12)
+    assert rj == pytest.approx(0.1e-12)
+    assert model.total_jitter(20e-12, rj) == pytest.approx(20e-12 + 2 * 7.034 * 0.1e-12)
+    with pytest.raises(model.ModelError):
+        model.random_jitter(10e-6, 0.0)
+
+
+@pytest.mark.parametrize("offsets", [[-3e-12, 5e-12, 1e-12], [5e-12, 1e-12, -3e-12]])
+def test_deterministic_jitter_in_both_orders(offsets):
+    assert model.deterministic_jitter(offsets) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_height_in_both_orders(order):
+    samples = np.array([9.5e-3, 2.4e-3, 10.1e-3, 2.0e-3])[::order]
+    bits = np.array([1, 0, 1, 0])[::order]
+    assert model.eye_height(samples, bits) == pytest.approx(9.5e-3 - 2.4e-3)
+
+
+def test_eye_height_needs_both_levels():
+    with pytest.raises(model.ModelError):
+        model.eye_height([1.0, 2.0], [1, 1])
+
+
+def test_crossing_offsets_known_answer():
+    time = np.arange(0, 1e-9, 1e-12)
+    current = np.where(time < 0.4e-9, 0.0, np.minimum((time - 0.4e-9) / 100e-12, 1.0)) * 8e-3
+    offsets, slopes = model.crossing_offsets(time, current, 4e-3, [0.0, 0.4e-9, 0.8e-9])
+    assert offsets == pytest.approx([50e-12], abs=1e-13)
+    assert slopes == pytest.approx([8e-3 / 100e-12], rel=1e-6)
+
+
+# ---------------------------------------------------------------- inputs
+
+def test_simulate_refuses_bad_records():
+    params = sharp_parameters()
+    with pytest.raises(model.ModelError):
+        model.simulate(params, [[0, 1, 2]])
+    with pytest.raises(model.ModelError):
+        model.simulate(params, [[0, 1, 1], [0, 1]])
+
+
+def test_parameters_refuse_a_negative_capacitance():
+    good = sharp_parameters()
+    with pytest.raises(model.ModelError):
+        model.Parameters(good.gate_p, good.gate_n, good.switch_p, good.switch_n, good.tail,
+                         node_f=-1e-12, laser_tau_s=20e-12)
+
+
+def test_table_reader(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency  density\n 1e6  1e-9\n 1e7  2e-9\n")
+    table = read_table(path, ("frequency", "density"))
+    assert list(table["density"]) == [1e-9, 2e-9]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency  density\n 1e6  1e-9\n",
+    " frequency  density\n 1e6  1e-9\n 1e7  nan\n",
+    " frequency  density\n 1e6  1e-9\n 1e7\n",
+    " frequency  density\n 1e6  1e-9\n 1e7  x\n",
+    " frequency  other\n 1e6  1e-9\n 1e7  2e-9\n",
+])
+def test_table_reader_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_table(path, ("frequency", "density"))
+
+
+def test_table_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(BenchError):
+        read_table(tmp_path / "missing.txt", ("frequency",))
