@@ -99,8 +99,10 @@ module sortail_ctrl (
 
     // SDO returns the applied word {KEY, TEST, 2'b00, TRIM}, MSB first. Bit 15
     // is presented when CSB falls and each later bit after an SCK falling
-    // edge, so the master samples on SCK rising edges. SDO is low outside a
-    // frame and after the sixteenth bit.
+    // edge. SDO is low outside a frame and after the sixteenth bit. At the
+    // rated 4 ns SCK the tester strobes each bit at the next SCK falling
+    // edge, because the slow corner's SCK-to-SDO delay (about 3.2 ns) does
+    // not fit in half a period.
     assign readback = {KEY, TEST, 2'b00, TRIM};
 
     always_ff @(negedge SCK or negedge RST_N) begin

@@ -461,3 +461,78 @@ instead of 0.250 (AC check of one unit at tt with 3.8 fF added).
 ratio is not touched, and a 5% larger dip only deepens the tail's share of
 the crossover. The speed-up capacitor was not shrunk to compensate, because
 the edge and overshoot rows were judged with the drawing as it is.
+
+## 26. The laser current was read at the wrong branch
+
+**Failed.** The laser model's current probe sat in series with the 20 ohm
+resistor and the 0.53 pF junction capacitance together, so every bench read
+the laser's terminal current, while the specification's laser current is the
+current in the 20 ohm alone. The model's first AC fit of the cathode gave a
+6 ps pole for the probe's current, far below 20 ohm times the 0.53 pF that
+the laser alone carries, which showed the fault.
+
+**Fix.** The probe is now in series with the resistor only. Settled levels
+are unchanged, so the trim and sense figures keep their values. The edges
+now include the laser's own pole: at tt the rise went from 62.5 to 67.0 ps,
+the fall from 98.1 to 102.2 ps and the overshoot from 3.86 to 3.59%; at
+ss_hot the fall went from 114.0 to 117.6 ps; at ss_cold the overshoot went
+from 7.07 to 6.62% (corner bench, extracted core, single runs with the
+probe moved).
+
+## 27. The model's rise runs about 10% slow
+
+**Seen.** The model's rise is 8.8 to 11.3% longer than the transistors' at
+every locked corner (model bench, extracted core), inside the specification's
+15% but with little margin. The gates, node A and the cathode pole each
+match the transistors closely in the step run at tt. What differs is the
+laser-side switch's current: the transistors' channel current, worked out
+from the cathode's current and capacitance, rises 10 to 90% in 59 ps, while
+the DC table driven by the transistors' own gate and node A waveforms gives
+65 ps. The table holds each point at its DC drain voltage and body bias,
+and the transistors' current leads it at the foot of the edge.
+
+**Tried.** Two corrections were added to a copy of the model and dropped,
+because neither moved the rise by more than 1.2 ps at tt: the switch's DIBL
+(node A rises 0.047 V per volt of cathode, from a DC sweep of the anode) and
+the switch's gate-to-drain feedthrough (120 fF from the devices' overlap
+capacitance). The model keeps the quasi-static table.
+
+## 28. Choosing the model's planted fault
+
+**Failed.** The first slip planted for the model bench was a follower sink
+drawn 20 um wide instead of 200 um (0.2 mA). The transistors' fall then took
+longer than one bit, so the bench stopped on an edge it could not measure,
+and a crash is no catch.
+
+**Fix.** The planted slip is a sink of 40 um (0.4 mA, sized at 50 uA/um).
+The model's rise then reaches 268 ps at tt and 298 ps at ss_hot against the
+150 ps of the project's own row model_edge, and still agrees with the
+transistors within 2.3% (model bench with the patch applied to a copy). A
+sink drawn at L = 2 um (about 0.5 mA) gave 128 and 140 ps, short of the row.
+
+## 29. SDO strobe at 4 ns
+
+**Failed.** In the first flow run, with the tester strobing SDO on the SCK
+rising edge, the slow corner's setup slack at SDO was -1.67 ns. SDO changes
+after an SCK falling edge, and the tree, the flop's clock-to-output and the
+pin's buffer take about 3.2 ns at the slow corner, more than the 2 ns half
+period.
+
+**Fix.** The tester strobes each bit at the next SCK falling edge, a whole
+period after it changes, as the port table and the RTL comment now state.
+The RTL is unchanged. A first constraint on RST_N against the SCK fall made
+its release a race at the falling-edge flops and drew a 3.7 ns repair
+chain. RST_N is released between frames, so it is now timed against the CSB
+rise.
+
+## 30. Register behaviour the testbench pinned down
+
+A reset inside a frame clears the bit count, so the bits clocked after RST_N
+is released start a new frame: a 20-bit frame with a reset after its fourth
+bit applies its last 16 bits if they form a good frame. The reference model
+of the self-checking bench follows that rule. In Icarus, a reset flop sees
+only a falling edge, so the reset test drives RST_N low at time zero rather
+than declaring it low, and the bench compares the outputs bit by bit because
+Icarus 13's `$isunknown` reported a known concatenation as unknown once.
+`/usr/bin/vvp` is Icarus 12 and refuses Icarus 13's files, so a PATH that
+finds it first makes the logic bench fail with vvp's own message.
