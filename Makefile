@@ -85,7 +85,7 @@ signoff: setup rtl layout
 	    cat build/signoff/$$(basename $$config .toml)/spec/table.md || exit 1; \
 	done
 
-# The README's plot, made again from this run, so that a broken generator fails.
+# The datasheet's plots, made again from this run, so that a broken generator fails.
 plots: setup
 	$(PYTHON) doc/plots.py build/plots
 

@@ -126,13 +126,29 @@ def constant(run, output):
         for name, label in (("switched", "switched tail"), (matched, "constant tail")):
             wave = read_waveform(need(folder / name / "wave.txt"), required=("i_laser",))
             start = wave.time[-1] - (stream.stop_s - stream.start(stream.judged_first))
-            keep = (wave.time >= start) & (wave.time <= start + 1.6e-9)
-            axis.plot((wave.time[keep] - start) * 1e12, wave["i_laser"][keep] * 1e3, label=label)
+            # bits 5 to 7 of the pattern: a fall, an isolated one, a fall
+            begin = start + 4.5 * stream.ui_s
+            keep = (wave.time >= begin) & (wave.time <= begin + 3.5 * stream.ui_s)
+            axis.plot((wave.time[keep] - begin) * 1e12, wave["i_laser"][keep] * 1e3, label=label)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("time (ps)")
     axes[0].set_ylabel("laser current (mA)")
-    axes[0].legend(loc="lower right", fontsize=8)
+    axes[0].legend(loc="upper right", fontsize=8)
     finish(figure, axes, "constant bench, equal overshoot, schematic core", output)
+
+
+def register_layout(run, output):
+    """The stock flow's own picture of the routed test register, made smaller."""
+    picture = need(run / "spec" / "flow" / "tt" / "reports" / "sky130hd" / "sortail_ctrl" / "base"
+                   / "final_routing.webp.png")
+    figure, axis = plt.subplots(figsize=(3.6, 3.6))
+    axis.imshow(plt.imread(picture))
+    axis.set_axis_off()
+    figure.suptitle("test register, 80 um x 80 um, routed by the stock flow", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+    print(output)
 
 
 # ---------------------------------------------------------------- main
@@ -156,6 +172,7 @@ def main():
         eye(run / "spec" / "model" / "tt" / "eye.npz", folder / "eye_tt.png", "tt")
         trim(run, folder / "trim.png")
         constant(run, folder / "constant.png")
+        register_layout(run, folder / "register_layout.png")
     except PlotError as error:
         print(f"doc/plots.py: {error}", file=sys.stderr)
         return 1

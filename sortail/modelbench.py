@@ -253,7 +253,9 @@ def fit(folder, header, netlist):
     admittance = 1 / complex_column(node, "node")
     node_f = model.node_capacitance(node["frequency"], admittance, NODE_BAND)
 
-    # output noise, and the poly resistors' own share of it
+    # output noise, on the sparse solver, and the poly resistors' own share of it
+    if "Using SPARSE" not in logs["small"]:
+        raise BenchError("the small-signal run does not report the sparse solver, and KLU gives wrong .noise results")
     checks = parse_marked(logs["small"], [f"resistor{index}_v" for index in range(len(CHECKED_RESISTORS))])
     for index, name in enumerate(CHECKED_RESISTORS):
         if not checks[f"resistor{index}_v"] > 0:

@@ -1,0 +1,397 @@
+# sortail datasheet
+
+sortail is the 2.5 Gb/s laser-driver output stage of a SKY130 optical-link
+transceiver, delivered as a hard macro on the 1.8 V devices of sky130A. It
+sinks a modulation current, trimmed to 8 mA, from the laser cathode through a
+differential nfet_01v8_lvt current switch. The switch's tail is a switched
+current source: its gate sits on a divider of kit resistors between the
+mirror line VGT and the switch's common-source node A, so the tail current
+dips with A at each crossover and the predriver can drive the switch harder
+without the overshoot that a constant tail gives. A production tester trims
+the current through a serial test register and a 1:20 sense replica routed
+to the ATEST pin.
+
+Every figure below names its run. "Extracted" means that the core (switch,
+tail, divider and replicas) is simulated from its drawn layout with its
+extracted capacitance, and the other blocks from their schematics with
+estimated wire loads. "Schematic" means that every block is simulated from
+its schematic. "Model" means the Python model of section 7, whose
+parameters come from transistor runs at the same corner. The runs are those
+of `signoff run signoff/sortail.toml` made by `.ci/run` for this release.
+
+## 1. Design
+
+The signal path has three blocks. A resistor-loaded CML predriver (69 ohm
+poly loads, 3.6 mA tail) takes the 0.4 V data input. Two nfet_01v8_lvt
+source followers in isolated p-wells (320 um, 2 mA each, body on source)
+shift its outputs down to the switch gates GP and GN through 37 ohm damping
+resistors. The switch (400 um, L = 0.15 um) steers the tail current between
+the laser cathode OUT and the off side OUTB, which returns to VDD through a
+20 ohm poly resistor inside the macro, so no 1.8 V device sees more than
+the core supply.
+
+The tail is 20 identical units (70 um x 0.35 um), each with its own divider
+of res_high_po (10.7 kohm from VGT to the tail gate TG, 32.1 kohm from TG to
+A) and a 3.6 um square MIM speed-up capacitor across the bottom resistor, so
+the divider passes a quarter of A's movement to TG from DC to 10 GHz. When
+the gates cross, A falls by some 40 mV (step run of the model bench, tt)
+and the tail current dips with it.
+
+The mirror holds the modulation current. IREF (500 uA) less the 5-bit DAC's
+current (binary weighted, 5.5 uA a unit) flows into a bias replica in the
+core: a switch unit on VH (the gates' high level), an off switch unit on VL
+(their low level), a tail unit and a divider unit. A pin amplifier holds
+that node, the IREF pin, at 0.76 VDD and drives the VGT buffer, so the main
+switch carries 20 times the replica's current whatever the dividers draw. A
+sense replica of the same units, biased in the same way, carries 1/20 of the
+modulation current to SNS, which the ATEST mux steers to the ATEST pin in
+test mode and to VDD otherwise.
+
+```
+ DINP/DINN ─► predriver ─PDP/PDN─► level_shift ─GP/GN─► core: switch M1/M2 ─► OUT (laser cathode)
+ (CML)        R-loaded CML         lvt followers         │  tail, 20 units          OUTB ─► 20 ohm ─► VDD
+              IBIAS diode (VBN)    VH, VL replica        │  divider VGT─TG─A, speed-up capacitor
+              PL low-level replica followers             │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
+                                                         │  bias replica ─ IREF node
+ IREF ─────────────────────────────────────────────────► mirror_dac: pin amplifier, VGT buffer, 5-bit DAC on VBN
+ CSB SCK SDI RST_N ─► sortail_ctrl (TRIM[4:0], TEST) ─► sky130_fd_sc_hd__buf_2 ─► DAC and mux
+```
+
+The blocks are listed below with their files.
+
+| Block | File | Content |
+|---|---|---|
+| predriver | spice/predriver.spice | CML pair, poly loads, VBN bias diode, low-level replica PL |
+| level_shift | spice/level_shift.spice | gate followers and sinks, VH and VL replica followers |
+| core | spice/core.spice, layout/core.py | switch, tail, dividers, sense and bias replicas (drawn) |
+| mirror_dac | spice/mirror_dac.spice | pin amplifier, VGT buffer, 5-bit DAC |
+| atest_mux | spice/atest_mux.spice | make-before-break steering of SNS |
+| sortail | spice/sortail.spice | top level, off-side resistor, wire loads |
+| sortail_ctrl | rtl/sortail_ctrl.sv | serial test register |
+
+## 2. Ports
+
+The macro has one supply. The laser, its bias sink, the pad load, the CML
+source and both reference currents are not part of it.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | core supply |
+| DINP, DINN | input | CML, high at VDD, 0.4 V swing, 50 ohm source | data |
+| IREF | input | 500 uA into the pin, held at 0.76 VDD | mirror reference |
+| IBIAS | input | 100 uA into the pin | predriver, follower and DAC bias |
+| OUT | output | 1.25 to 1.75 V | laser cathode |
+| ATEST | analog | forced by the tester at the anode less 1.5 V | sense current in test mode |
+| CSB, SCK, SDI, RST_N | input | 1.8 V CMOS | test register |
+| SDO | output | 1.8 V CMOS | test register read-back |
+
+## 3. Operating conditions
+
+The characteristics are given at the four corners below. The laser is 20 ohm
+in parallel with 0.53 pF in series with 1.4 V, with its anode on the rail
+given, a 2 mA bias sink and a 0.1 pF pad on the cathode. The data source has
+60 ps edges behind 50 ohm.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors | Anode (V) |
+|---|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical | 3.00 |
+| ss_cold | slow | 1.71 | -20 | high | 2.85 |
+| ss_hot | slow | 1.71 | 85 | high | 2.85 |
+| ff_cold | fast | 1.89 | -20 | low | 3.15 |
+
+## 4. Electrical characteristics
+
+The table gives each characteristic's least, typical (tt) and greatest
+value over the four corners, from the run named. The limits are the
+specification's.
+
+| Characteristic | Limit | Min | Typ | Max | Unit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| Modulation current after trim | 7.52 to 8.48 | 7.715 | 7.906 | 8.116 | mA | trim | extracted |
+| Modulation current after trim, 30 mismatch samples at tt | 7.52 to 8.48 | 7.632 | 7.913 (mean) | 8.216 | mA | trim | extracted |
+| Modulation current at reset code 18, untrimmed | reported | 7.816 | 8.008 | 8.427 | mA | sense | extracted |
+| Same, 30 mismatch samples at tt | reported | 7.735 | 8.029 (mean) | 8.351 | mA | sense | extracted |
+| Rise, 10 to 90% | 150 (stretch 100) | 57.7 | 67.0 | 74.0 | ps | corner | extracted |
+| Fall, 10 to 90% | 150 | 89.0 | 102.2 | 117.6 | ps | corner | extracted |
+| Overshoot, share of the step | 8 | 2.16 | 3.59 | 6.62 | % | corner | extracted |
+| Sense ratio error before trim | ±8 | -2.20 | -1.61 | 0.99 | % | sense | extracted |
+| Sense ratio error, 30 mismatch samples at tt | ±8 | -4.75 | -1.22 (mean) | 2.26 | % | sense | extracted |
+| Core supply current, less both switch branches | 18 at tt | | 11.06 | | mA | typ | extracted |
+| Tail margin above Vdsat, trimmed, normal mode | 100 at ss_cold | 127.4 | 307.5 | 483.4 | mV | trim | extracted |
+| Mirror loop phase margin | 60 | 79.8 | 81.7 | 85.0 | deg | loop | extracted |
+| IREF pin below VDD, code 18 | | 346 | 453 | 521 | mV | sense | extracted |
+| Bits decided wrongly, PRBS7 | 0 at tt | | 0 | | | typ | extracted |
+| Bits decided wrongly, 32-bit pattern | 0 | 0 | 0 | 0 | | corner | extracted |
+| Model rise against the transistors | 15 | 8.7 | 10.5 | 11.3 | % | model | model |
+| Deterministic jitter, PRBS7 | stretch 25 | 17.2 | 21.5 | 27.3 | ps | model | model |
+
+The sigma of the 30 trimmed samples is 0.138 mA, that of the sense ratio
+error 1.64 points. The supply current counts the sense replica's 0.4 mA in
+normal mode. The deterministic jitter misses its stretch target at ss_cold
+(27.0 ps) and ss_hot (27.3 ps), which gates nothing.
+
+Each corner's edges and levels are given below.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Rise (ps) | 67.0 | 57.7 | 74.0 | 64.3 | corner |
+| Fall (ps) | 102.2 | 96.9 | 117.6 | 89.0 | corner |
+| Overshoot (%) | 3.59 | 6.62 | 5.19 | 2.16 | corner |
+| Tail gate dip (mV) | 11.4 | 15.0 | 14.4 | 8.7 | corner |
+| Dip delay after the gates cross (ps) | 14.5 | 16.9 | 20.3 | 14.0 | corner |
+| Switch gate high (V) | 1.145 | 1.008 | 1.048 | 1.243 | sense |
+| Node A (V) | 0.421 | 0.226 | 0.290 | 0.575 | sense |
+| Tail gate TG (V) | 0.637 | 0.688 | 0.645 | 0.630 | sense |
+| VGT (V) | 0.709 | 0.842 | 0.763 | 0.649 | sense |
+| IREF pin (V) | 1.347 | 1.364 | 1.328 | 1.369 | sense |
+
+The sense bench's levels are taken from its transient in a run of ones, in
+test mode at code 18.
+
+![Laser current and tail gate at every corner](laser_current.png)
+
+## 5. Switched tail against a constant tail
+
+The constant bench builds two variants of the schematic core: the product,
+and one with the bottom end of every divider (main and replicas) on VGT, so
+that the tail no longer follows A while the mirror still matches. The
+predriver's tail current of the constant variant is searched until its
+overshoot is within 0.3 points of the product's. Both are then compared on
+the 32-bit pattern.
+
+| Figure | tt, switched | tt, constant | ss_hot, switched | ss_hot, constant |
+|---|---|---|---|---|
+| Predriver tail current (mA) | 3.60 | 3.60 | 3.60 | 3.42 |
+| Rise (ps) | 62.7 | 59.7 | 68.0 | 67.5 |
+| Fall (ps) | 96.8 | 97.4 | 110.9 | 112.7 |
+| Overshoot (%) | 3.47 | 3.57 | 4.62 | 4.33 |
+
+At equal overshoot the switched tail shortens the slower edge, the fall, by
+0.62% at tt and 1.61% at ss_hot (constant bench, schematic). The design
+target was 10%. The dip that the divider passes to the tail gate is 9 to
+15 mV (section 4), and larger shares traded the overshoot at ss_cold for
+the fall at ss_hot (sortail design notes, section 17).
+
+![Switched and constant tail at equal overshoot](constant.png)
+
+## 6. Trim
+
+The tester writes a frame that sets TEST with a trial code, reads the sense
+current at ATEST with the pin forced at the anode less 1.5 V, and
+binary-searches the code nearest 400 uA, keeping the nearer of the code
+found and its neighbour. It then resets the register and writes the code
+found with TEST = 0. The trim bench runs this procedure on the transistors,
+with the corner's process and passives at the tester's 1.8 V, 27 C and
+3.0 V anode, and measures the modulation current at the corner's own supply,
+temperature and anode.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Code found | 19 | 19 | 19 | 21 |
+| Sense current at the code (uA) | 401.7 | 398.9 | 398.9 | 400.1 |
+| Residual at the tester (%) | 0.42 | -0.28 | -0.28 | 0.02 |
+| Modulation current, normal mode (mA) | 7.906 | 7.793 | 7.715 | 8.116 |
+| Change from test mode (%) | 0.004 | 0.006 | 0.009 | 0.002 |
+
+The DAC subtracts code times 5.5 uA from IREF. The model bench measures the
+modulation current at code 0 and with each bit alone from transistor
+operating points, and the curve below is the model's sum of those bit
+weights. Each step is 0.98 to 1.49% of the current, the current spans 9.61
+to 10.33 mA at code 0 and 6.54 to 7.16 mA at code 31, and the curve is
+monotonic at every corner (model bench).
+
+![Modulation current against the trim code](trim.png)
+
+The trim reads the sense replica, so a trimmed part carries the sense
+ratio's mismatch. Over 30 mismatch samples at tt the trimmed current lies
+from 7.632 to 8.216 mA (trim bench, extracted core).
+
+## 7. Eye and jitter
+
+### 7.1 The model
+
+The model (sortail/model.py) runs the laser current from five block
+characteristics that the model bench measures on the transistors at the
+same corner, through the same kit models and netlists as every other bench.
+
+| Part | Equation | Parameters and their run |
+|---|---|---|
+| Gate drive | v_G(t) = V_L + (V_H - V_L) (b_0 + sum of ± h(t - t_k)) | each gate's response h to one rising and one falling input edge, from a step run of the whole driver |
+| Switches | i_P = f_P(v_GP - v_A), i_N = f_N(v_GN - v_A) | each switch's current against its gate-source voltage, from a DC sweep of the input |
+| Node A | C_A dv_A/dt = i_P + i_N - I_T(v_A) | tail line I_T = I_T0 + g_T (v_A - v_A0) from the same sweep, C_A from node A's AC admittance at 5 to 20 GHz |
+| Laser | tau_L di_L/dt = i_P + I_B - i_L | tau_L from a one-pole fit of the cathode's AC response (laser, pad and drains) |
+| DAC | I_mod(code) = I_mod(0) - sum of set bits' weights | operating points at code 0 and each bit alone |
+
+Random jitter is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The output current noise
+is integrated from 1.5 MHz to 10 GHz in a .noise analysis at the balanced
+input (sparse solver, with the poly resistors' thermal noise checked to be
+present), and RJ is that noise over the slower edge's slope at the middle
+level. Total jitter at a bit error ratio of 1e-12 is DJ + 2 x 7.034 RJ.
+
+The fitted parameters at each corner are given below (model bench).
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gate rise, 10 to 90% (ps) | 108.5 | 108.5 | 120.9 | 98.0 |
+| Gate fall, 10 to 90% (ps) | 134.2 | 130.8 | 154.3 | 116.0 |
+| Gate swing (mV) | 246 | 279 | 289 | 213 |
+| Switch transconductance at the table's top (mS) | 68.6 | 70.7 | 60.5 | 76.4 |
+| Tail current on its line (mA) | 7.61 | 7.13 | 7.26 | 8.36 |
+| Tail conductance to node A (mS) | 30.5 | 33.9 | 27.5 | 34.9 |
+| Node A capacitance (pF) | 1.51 | 1.88 | 1.90 | 1.17 |
+| Cathode time constant (ps) | 17.4 | 17.8 | 17.9 | 16.7 |
+| Output current noise (uA rms) | 9.06 | 8.21 | 8.59 | 9.51 |
+
+### 7.2 Model against the transistors
+
+The model bench also runs the transistors on the 32-bit pattern and
+measures both with the same code. Its transistor run holds TRIM and TEST by
+sources rather than through the register, so its figures differ from the
+corner bench's by up to 0.4 ps.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Rise, model (ps) | 73.6 | 63.4 | 79.1 | 71.6 |
+| Rise, transistors (ps) | 66.6 | 57.1 | 72.8 | 64.3 |
+| Rise error (%) | 10.5 | 11.0 | 8.7 | 11.3 |
+| Fall, model (ps) | 92.3 | 85.3 | 106.4 | 79.8 |
+| Fall, transistors (ps) | 101.9 | 96.4 | 116.6 | 89.0 |
+| Overshoot, model (%) | 1.92 | 4.70 | 3.40 | 0.78 |
+| Overshoot, transistors (%) | 3.46 | 6.21 | 4.56 | 2.20 |
+
+The model's rise is 9 to 11% slow and its fall 9 to 11% fast, and its
+overshoot is 1.2 to 1.5 points lower than the transistors'. The switch
+table holds each point at its DC drain voltage and body bias, and the
+transistors' channel current leads it at the foot of the rise (sortail
+design notes, section 27).
+
+![Model and transistors on the 32-bit pattern](model_pattern.png)
+
+### 7.3 Eye
+
+The model bench runs 101 PRBS7 records of 137 bits side by side. The first
+has no jitter and gives DJ. Each of the other 100 moves every edge by a
+Gaussian offset of the RJ estimate, drawn from a fixed seed (7). `make eye
+CORNER=name` runs the same bench at any corner and plots the eye.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Deterministic jitter, pk-pk (ps) | 21.5 | 27.0 | 27.3 | 17.2 |
+| Random jitter estimate, rms (ps) | 0.103 | 0.089 | 0.118 | 0.087 |
+| Total jitter at 1e-12 (ps) | 22.9 | 28.3 | 29.0 | 18.4 |
+| Eye width at 1e-12 (ps) | 377.1 | 371.7 | 371.0 | 381.6 |
+| Eye width over the records (ps) | 377.8 | 372.3 | 371.9 | 382.2 |
+| Eye height at the best phase (mA) | 8.014 | 7.894 | 7.812 | 8.445 |
+
+The eye is open to its full step at mid-bit. The deterministic jitter is
+almost all duty-cycle distortion: at tt the falling edges cross the middle
+level 21.5 ps earlier than the rising ones, while each group spreads by less
+than 0.03 ps (model, PRBS7 record without jitter).
+
+![Model eye at tt](eye_tt.png)
+
+## 8. Layout
+
+The core (switch pair, 20 tail units with dummies, both replicas with their
+off partners, dividers and speed-up capacitors) is drawn by `layout/core.py`,
+a klayout.db script, as a 62.7 um x 129.2 um cell (8105 um2). The switch's
+fingers carry the replica switches at their centre. The 20 tail units and
+both replica tail units sit in one row of two halves around a central
+substrate tap, with the replica units beside the centre and a dummy at each
+end of each half, so the replicas share the main array's centroid.
+`signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and
+Magic's rules), LVS and extraction. The extraction puts 401 fF of wiring on
+A, 140 fF on TG, 97 fF on OUT and 105 fF on OUTB.
+
+![The drawn core](core_layout.png)
+
+The test register is placed and routed by the kit's stock OpenROAD flow in
+an 80 um x 80 um block with 2325 um2 of cells (49% of its core area).
+
+![The routed test register](register_layout.png)
+
+## 9. Test register
+
+### 9.1 Frame
+
+The register takes a 16-bit frame on SDI, MSB first, sampled on rising SCK
+while CSB is low, and applies it when CSB rises. A frame of any other
+length, with a key other than 0xA5 or with a reserved bit set is ignored. A
+reset inside a frame restarts the frame with the bits clocked after it.
+
+| Bits | Field | Reset |
+|---|---|---|
+| 15:8 | key, 0xA5 | |
+| 7 | TEST | 0 |
+| 6:5 | reserved, 0 | |
+| 4:0 | TRIM | 18 |
+
+SDO returns {0xA5, TEST, 00, TRIM}, MSB first: bit 15 when CSB falls and
+each later bit after an SCK falling edge. It is low outside a frame and
+after the sixteenth bit.
+
+### 9.2 Timing
+
+The timing below is the one the flow is constrained to, with a 5% derate
+on every cell and wire.
+
+| Parameter | Value |
+|---|---|
+| SCK period, least | 4 ns |
+| SDI valid | within 0.5 ns of each SCK falling edge, either side |
+| CSB | falls half a period before the first SCK rise, rises half a period after the last SCK fall |
+| SDO strobe | at the next SCK falling edge, 0.5 ns setup and hold |
+| RST_N release | between frames, 0.5 to 1.5 ns after a CSB rise |
+
+### 9.3 Verification
+
+The self-checking bench runs the RTL beside a reference model of the frame
+rules in Icarus: 271 directed frames (every length from 0 to 32 bits and
+40, 47, 48, 49 and 64 bits, each wrong key bit, each reserved bit, every TRIM value with
+TEST 0 and 1, resets at eight points inside a frame, back-to-back frames)
+and 4000 random frames from a fixed seed. It made 81,956 checks of TRIM,
+TEST and SDO with no failure. The reset test, with RST_N low from time
+zero, a reset after power-up and a reset inside a frame, checked the
+outputs 1184 times for unknown values and found none. A planted fault, a
+bit count that stops at 16 so that longer frames are applied, fails the
+bench.
+
+The stock flow on sky130hd gives the figures below, each corner timed
+alone with its own Liberty file on the routed design's parasitics.
+
+| Figure | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) |
+|---|---|---|
+| Worst setup slack (ns) | 0.161 | 1.322 |
+| Worst hold slack (ns) | 0.568 | 0.206 |
+| Detailed-route violations | 0 | |
+
+## 10. Integration
+
+The macro stores no trim. RST_N restores code 18 and TEST = 0, so the
+transceiver must store each part's code and write it with TEST = 0 after
+every reset, before the laser is used.
+
+The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
+the transceiver's reference source at least 346 mV at code 18 (ss_cold,
+sense bench) and at least 310 mV at every code and corner (DC operating
+points of codes 0 to 31, schematic, sortail design notes, section 19).
+
+The trimmed current follows the laser's anode through the cathode level,
+because the cathode moves node A through the switch's DIBL. At ff a part
+trimmed with a 3.0 V anode and run from a 2.85 V rail gives 7.33 mA at
+1.89 V, -20 C and 7.39 mA at 1.71 V, 85 C, below the 7.52 mA limit (trim
+bench at crossings of the ranges, extracted core, sortail design notes,
+section 22). The tester should therefore trim at the application's anode
+voltage.
+
+## 11. Limitations
+
+The items below are listed in signoff/pending or are stretch targets.
+
+| Item | Figure | Target |
+|---|---|---|
+| Trimmed current at ff with a 2.85 V anode after a 3.0 V trim | 7.33 mA | 7.52 mA |
+| Switched tail's gain on the slower edge at equal overshoot | 0.62% (tt), 1.61% (ss_hot) | 10% (design target) |
+| ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) |
+| PRBS7 deterministic jitter (model) | 27.3 ps at ss_hot | 25 ps (stretch) |
