@@ -536,3 +536,21 @@ than declaring it low, and the bench compares the outputs bit by bit because
 Icarus 13's `$isunknown` reported a known concatenation as unknown once.
 `/usr/bin/vvp` is Icarus 12 and refuses Icarus 13's files, so a PATH that
 finds it first makes the logic bench fail with vvp's own message.
+
+## 31. Deterministic jitter is duty-cycle distortion
+
+**Seen.** The model's PRBS7 deterministic jitter is 17.2 to 27.3 ps (model
+bench), above the 25 ps stretch target at ss_cold and ss_hot. In the
+jitter-free record at tt the falling edges cross the middle level 21.5 ps
+earlier than the rising ones, and each group spreads by less than 0.03 ps,
+so intersymbol interference is negligible and the figure is the two edges'
+different delays.
+
+**Studied, not applied.** Raising both levels of the laser-side gate in a
+copy of the model's tt parameters moves the two groups together by 0.39 ps
+per mV (21.5 ps at 0 mV, 13.7 ps at 20 mV), because the laser-side switch
+then turns on earlier and off later. The same offset raises the modulation
+current by 1.2% per 10 mV through node A and the tail line, and it would
+move the switch gates away from VH and VL, on which the replicas are
+biased, so the sense ratio would shift with it. Cancelling the 21.5 ps
+would take about 55 mV. The stretch target is left unmet in this release.
