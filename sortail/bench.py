@@ -89,6 +89,24 @@ def parse_marked(text, names):
     return found
 
 
+def run_logged(command, folder, log, failure, environment=None, timeout=TIMEOUT_S, tail=5):
+    """Run a command in folder, keep its output in the log file, and raise failure if it fails."""
+    try:
+        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=timeout)
+    except FileNotFoundError:
+        raise failure(f"{command[0]} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise failure(f"{Path(command[0]).name} ran past {timeout} s") from None
+    text = done.stdout + done.stderr
+    log = Path(folder) / log
+    log.write_text(text)
+    if done.returncode != 0:
+        last = "\n".join(text.strip().splitlines()[-tail:])
+        raise failure(f"{Path(command[0]).name} exited with {done.returncode}, see {log}\n{last}")
+    return text
+
+
 def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -98,16 +116,9 @@ def run_ngspice(folder, name, deck):
         (folder / VVP.name).write_bytes(VVP.read_bytes())
     (folder / f"{name}.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
+        log = run_logged(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", BenchError)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
     for bad in ("Timestep too small", "simulation(s) aborted", "Error:"):
         if bad in log:
             raise BenchError(f"{name}: ngspice said '{bad}', see {folder / name}.log")

@@ -7,11 +7,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .bench import report
+from .bench import report, run_logged
 
 ROOT      = Path(__file__).resolve().parent.parent
 FLOW      = ROOT / "flow"
@@ -122,16 +121,9 @@ def flow_environment(work):
 
 
 def run(command, log, environment, cwd):
-    try:
-        done = subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise FlowError(f"{command[0]} could not be started") from None
-    text = done.stdout + done.stderr
-    Path(log).write_text(text)
-    if done.returncode != 0:
-        tail = "\n".join(text.splitlines()[-LOG_LINES:])
-        raise FlowError(f"{Path(command[0]).name} exited with {done.returncode}, see {log}\n{tail}")
-    return text
+    # The flow's time is bounded by the bench's own minutes, not here.
+    return run_logged(command, cwd, log, FlowError, environment,
+                      timeout=None, tail=LOG_LINES)
 
 
 def make_command(*targets):

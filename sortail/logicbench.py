@@ -5,12 +5,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import BenchError, report
+from .bench import BenchError, report, run_logged
 
 ROOT      = Path(__file__).resolve().parent.parent
 RTL       = ROOT / "rtl" / "sortail_ctrl.sv"
@@ -55,17 +54,9 @@ def parse_summary(text, top, fields):
 
 def _run(command, folder, log, what):
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{what}: {command[0]} ran past {TIMEOUT_S} s") from None
-    text = done.stdout + done.stderr
-    (folder / log).write_text(text)
-    if done.returncode != 0:
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise BenchError(f"{what}: {command[0]} exited with {done.returncode}, see {folder / log}\n{tail}")
-    return text
+        return run_logged(command, folder, log, BenchError, timeout=TIMEOUT_S)
+    except BenchError as error:
+        raise BenchError(f"{what}: {error}") from None
 
 
 def simulate(folder, top):

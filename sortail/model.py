@@ -10,7 +10,6 @@ import numpy as np
 
 from .patterns import UI_S
 
-BIAS_A    = 2e-3            # bench bias sink through the laser
 STEP_S    = 0.5e-12         # integration step
 Q_1E12    = 7.034           # Gaussian tail at a bit error ratio of 1e-12
 BISECTION = 60
@@ -26,6 +25,19 @@ def _positive(name, value):
         raise ModelError(f"{name} must be a positive number, not {value!r}")
 
 
+def _table(name, abscissa, values, least):
+    """Two matching 1-D arrays, finite, on an increasing abscissa."""
+    abscissa = np.array(abscissa, dtype=float)
+    values = np.array(values, dtype=float)
+    if abscissa.ndim != 1 or abscissa.shape != values.shape or abscissa.size < least:
+        raise ModelError(f"{name} needs at least {least} matching points")
+    if not (np.all(np.isfinite(abscissa)) and np.all(np.isfinite(values))):
+        raise ModelError(f"{name} holds a non-finite value")
+    if np.any(np.diff(abscissa) <= 0):
+        raise ModelError(f"{name} must be given on an increasing axis")
+    return abscissa, values
+
+
 # ---------------------------------------------------------------- parameters
 
 @dataclass(frozen=True)
@@ -39,14 +51,7 @@ class Edge:
     share:  np.ndarray
 
     def __post_init__(self):
-        time = np.array(self.time_s, dtype=float)
-        share = np.array(self.share, dtype=float)
-        if time.ndim != 1 or time.shape != share.shape or time.size < 10:
-            raise ModelError("an edge response needs at least ten matching points")
-        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(share))):
-            raise ModelError("an edge response holds a non-finite value")
-        if np.any(np.diff(time) <= 0):
-            raise ModelError("an edge response's time must increase")
+        time, share = _table("an edge response", self.time_s, self.share, 10)
         object.__setattr__(self, "time_s", time)
         object.__setattr__(self, "share", share)
 
@@ -79,14 +84,7 @@ class Switch:
     current_a: np.ndarray
 
     def __post_init__(self):
-        vgs = np.array(self.vgs_v, dtype=float)
-        current = np.array(self.current_a, dtype=float)
-        if vgs.ndim != 1 or vgs.shape != current.shape or vgs.size < 3:
-            raise ModelError("a switch table needs at least three matching points")
-        if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current))):
-            raise ModelError("a switch table holds a non-finite value")
-        if np.any(np.diff(vgs) <= 0):
-            raise ModelError("a switch table's voltages must increase")
+        vgs, current = _table("a switch table", self.vgs_v, self.current_a, 3)
         if np.any(np.diff(current) < 0):
             raise ModelError("a switch table's currents must not fall as the voltage rises")
         object.__setattr__(self, "vgs_v", vgs)
@@ -123,8 +121,7 @@ class Parameters:
     tail:        Tail
     node_f:      float      # capacitance of node A
     laser_tau_s: float      # laser, pad and drain pole of the cathode
-    feed_f:      float = 0.0    # laser-side gate to cathode
-    bias_a:      float = BIAS_A
+    bias_a:      float      # bench bias sink through the laser
 
     def __post_init__(self):
         _positive("node capacitance", self.node_f)

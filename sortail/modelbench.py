@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,8 +14,9 @@ import numpy as np
 
 from . import model
 from .bench import MARK, BenchError, parse_marked, report, run_ngspice
+from .constant import spice_number
 from .kit import KitError
-from .patterns import (PATTERN_DIR, UI_S, PatternError, make_stream, prbs7, read_stream,
+from .patterns import (PATTERN_DIR, PatternError, make_stream, prbs7, read_stream,
                        stream_source)
 from .waveform import (LASER, Waveform, WaveformError, edge_times_ps, measure_levels,
                        overshoot_pct, read_waveform)
@@ -195,6 +197,14 @@ def complex_column(table, prefix):
     return table[real[0]] + 1j * table[imag[0]]
 
 
+def laser_bias(path=ROOT / "benches" / "laser.spice"):
+    """The bench's bias sink through the laser, read from the laser model itself."""
+    found = re.findall(r"^IBSINK\s+\S+\s+\S+\s+(\S+)\s*$", Path(path).read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one IBSINK line, found {len(found)}")
+    return spice_number(found[0])
+
+
 # ---------------------------------------------------------------- parameters
 
 def gate_parameters(wave, stream):
@@ -237,7 +247,8 @@ def fit(folder, header, netlist):
 
     # switches and tail
     sweep = read_table(folder / "sweep" / "sweep.txt", ("v_gp", "v_gn", "v_a", "i_laser", "i_off"))
-    laser_side = sweep["i_laser"] - model.BIAS_A
+    bias = laser_bias()
+    laser_side = sweep["i_laser"] - bias
     switch_p = model.switch_table(sweep["v_gp"] - sweep["v_a"], laser_side)
     switch_n = model.switch_table(sweep["v_gn"] - sweep["v_a"], sweep["i_off"])
     tail = model.tail_line(sweep["v_a"], laser_side + sweep["i_off"])
@@ -269,7 +280,7 @@ def fit(folder, header, netlist):
     step_of = {code: currents[f"i_high_{code}"] - currents[f"i_low_{code}"] for code in codes}
     dac = model.Dac(step_of[0], tuple(step_of[0] - step_of[1 << bit] for bit in range(DAC_BITS)))
 
-    params = model.Parameters(gate_p, gate_n, switch_p, switch_n, tail, node_f, laser_tau)
+    params = model.Parameters(gate_p, gate_n, switch_p, switch_n, tail, node_f, laser_tau, bias)
     record = {
         "gate_rise_ps":   1e12 * (gate_p.rise.crossing(0.9) - gate_p.rise.crossing(0.1)),
         "gate_fall_ps":   1e12 * (gate_p.fall.crossing(0.9) - gate_p.fall.crossing(0.1)),

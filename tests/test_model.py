@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT))
 
 from sortail import model                                              # noqa: E402
 from sortail.bench import BenchError                                   # noqa: E402
-from sortail.modelbench import edges, model_wave, read_table           # noqa: E402
+from sortail.modelbench import edges, laser_bias, model_wave, read_table   # noqa: E402
 from sortail.patterns import make_stream, CORNER32                     # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+CASES  = ROOT / "tests" / "cases"
+BIAS_A = 2e-3
 
 
 # ---------------------------------------------------------------- a model with a known answer
@@ -33,7 +34,8 @@ def sharp_parameters(laser_tau_s=20e-12, tail_a=8e-3):
     gate = model.Gate(0.5, 1.5, edge, edge)
     switch = model.Switch([0.0, 0.4, 0.5, 0.6], [0.0, 0.0, tail_a, tail_a])
     tail = model.Tail(tail_a, 0.5, 1e-9)
-    return model.Parameters(gate, gate, switch, switch, tail, node_f=0.05e-12, laser_tau_s=laser_tau_s)
+    return model.Parameters(gate, gate, switch, switch, tail, node_f=0.05e-12, laser_tau_s=laser_tau_s,
+                            bias_a=BIAS_A)
 
 
 def rise_of(params):
@@ -61,7 +63,7 @@ def test_step_is_the_tail_current():
     wave = model_wave(sharp_parameters(tail_a=8e-3), stream)
     levels = edges(wave, stream)[0]
     assert levels.step == pytest.approx(8e-3, rel=1e-3)
-    assert levels.low == pytest.approx(model.BIAS_A, rel=1e-3)
+    assert levels.low == pytest.approx(BIAS_A, rel=1e-3)
 
 
 # ---------------------------------------------------------------- DAC
@@ -227,7 +229,7 @@ def test_parameters_refuse_a_negative_capacitance():
     good = sharp_parameters()
     with pytest.raises(model.ModelError):
         model.Parameters(good.gate_p, good.gate_n, good.switch_p, good.switch_n, good.tail,
-                         node_f=-1e-12, laser_tau_s=20e-12)
+                         node_f=-1e-12, laser_tau_s=20e-12, bias_a=BIAS_A)
 
 
 def test_table_reader(tmp_path):
@@ -255,3 +257,11 @@ def test_table_reader_refuses_garbled_files(tmp_path, text):
 def test_table_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(BenchError):
         read_table(tmp_path / "missing.txt", ("frequency",))
+
+
+def test_laser_bias_from_the_laser_model(tmp_path):
+    assert laser_bias() == pytest.approx(2e-3)
+    path = tmp_path / "laser.spice"
+    path.write_text("IBSINK CATHODE VSS 2m\nIBSINK CATHODE VSS 3m\n")
+    with pytest.raises(BenchError):
+        laser_bias(path)

@@ -92,11 +92,17 @@ Everything below stands in signoff/pending, which `signoff run` prints.
 
 - Trimmed with the tester's 3.0 V anode, a part run with a 2.85 V anode at
   ff gives 7.33 mA (1.89 V, -20 C) and 7.39 mA (1.71 V, 85 C), below the
-  7.52 mA limit (`make crossings`, outside CI). No fix is in this release.
+  7.52 mA limit (trim bench at the crossings, `make crossings`, extracted
+  core, outside CI). No fix is in this release.
 - At equal overshoot the switched tail beats the constant tail by 0.62%
-  (tt) and 1.61% (ss_hot) on the slower edge, against a 10% design target.
+  (tt) and 1.61% (ss_hot) on the slower edge, against a 10% design target
+  (constant bench of the sign-off run, schematic core).
 - The ATEST pfet is 361 to 510 ohm at the ss corners against a 250 ohm
-  design budget.
-
-The model's PRBS7 deterministic jitter, 27.3 ps at ss_hot, misses its 25 ps
-stretch target, which gates nothing.
+  design budget (mux deck tests/cases/mux_steering.sp, schematic).
+- The edges and overshoot miss the plan's own budgets, though not the
+  specification's limits: fall 117.6 ps at ss_hot against 110 ps and
+  overshoot 6.62% at ss_cold against 6.5% (corner bench of the sign-off
+  run, extracted core).
+- The model's PRBS7 deterministic jitter is 27.0 ps at ss_cold and 27.3 ps
+  at ss_hot against the 25 ps stretch target, which gates nothing (model
+  bench of the sign-off run, model).

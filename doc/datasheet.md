@@ -34,7 +34,7 @@ The tail is 20 identical units (70 um x 0.35 um), each with its own divider
 of res_high_po (10.7 kohm from VGT to the tail gate TG, 32.1 kohm from TG to
 A) and a 3.6 um square MIM speed-up capacitor across the bottom resistor, so
 the divider passes a quarter of A's movement to TG from DC to 10 GHz. When
-the gates cross, A falls by some 40 mV (step run of the model bench, tt)
+the gates cross, A falls by some 40 mV (step run of the model bench, tt, extracted core)
 and the tail current dips with it.
 
 The mirror holds the modulation current. IREF (500 uA) less the 5-bit DAC's
@@ -130,7 +130,7 @@ error 1.64 points. The supply current counts the sense replica's 0.4 mA in
 normal mode. The deterministic jitter misses its stretch target at ss_cold
 (27.0 ps) and ss_hot (27.3 ps), which gates nothing.
 
-Each corner's edges and levels are given below.
+Each corner's edges and levels are given below (extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -183,7 +183,8 @@ found and its neighbour. It then resets the register and writes the code
 found with TEST = 0. The trim bench runs this procedure on the transistors,
 with the corner's process and passives at the tester's 1.8 V, 27 C and
 3.0 V anode, and measures the modulation current at the corner's own supply,
-temperature and anode.
+temperature and anode. The table gives its figures (trim bench, extracted
+core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -198,7 +199,8 @@ modulation current at code 0 and with each bit alone from transistor
 operating points, and the curve below is the model's sum of those bit
 weights. Each step is 0.98 to 1.49% of the current, the current spans 9.61
 to 10.33 mA at code 0 and 6.54 to 7.16 mA at code 31, and the curve is
-monotonic at every corner (model bench).
+monotonic at every corner (model bench, operating points with the
+extracted core).
 
 ![Modulation current against the trim code](trim.png)
 
@@ -229,7 +231,8 @@ input (sparse solver, with the poly resistors' thermal noise checked to be
 present), and RJ is that noise over the slower edge's slope at the middle
 level. Total jitter at a bit error ratio of 1e-12 is DJ + 2 x 7.034 RJ.
 
-The fitted parameters at each corner are given below (model bench).
+The fitted parameters at each corner are given below (model bench, from
+transistor runs with the extracted core).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -246,7 +249,8 @@ The fitted parameters at each corner are given below (model bench).
 ### 7.2 Model against the transistors
 
 The model bench also runs the transistors on the 32-bit pattern and
-measures both with the same code. Its transistor run holds TRIM and TEST by
+measures both with the same code, so the table compares the model with the
+extracted core. Its transistor run holds TRIM and TEST by
 sources rather than through the register, so its figures differ from the
 corner bench's by up to 0.4 ps.
 
@@ -273,7 +277,8 @@ design notes, section 27).
 The model bench runs 101 PRBS7 records of 137 bits side by side. The first
 has no jitter and gives DJ. Each of the other 100 moves every edge by a
 Gaussian offset of the RJ estimate, drawn from a fixed seed (7). `make eye
-CORNER=name` runs the same bench at any corner and plots the eye.
+CORNER=name` runs the same bench at any corner and plots the eye. Every
+figure of the table is the model's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -301,13 +306,14 @@ both replica tail units sit in one row of two halves around a central
 substrate tap, with the replica units beside the centre and a dummy at each
 end of each half, so the replicas share the main array's centroid.
 `signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and
-Magic's rules), LVS and extraction. The extraction puts 401 fF of wiring on
+Magic's rules), LVS and extraction. Its extraction puts 401 fF of wiring on
 A, 140 fF on TG, 97 fF on OUT and 105 fF on OUTB.
 
 ![The drawn core](core_layout.png)
 
 The test register is placed and routed by the kit's stock OpenROAD flow in
-an 80 um x 80 um block with 2325 um2 of cells (49% of its core area).
+an 80 um x 80 um block with 2325 um2 of cells (49% of its core area, flow
+bench of the sign-off run).
 
 ![The routed test register](register_layout.png)
 
@@ -350,15 +356,17 @@ The self-checking bench runs the RTL beside a reference model of the frame
 rules in Icarus: 271 directed frames (every length from 0 to 32 bits and
 40, 47, 48, 49 and 64 bits, each wrong key bit, each reserved bit, every TRIM value with
 TEST 0 and 1, resets at eight points inside a frame, back-to-back frames)
-and 4000 random frames from a fixed seed. It made 81,956 checks of TRIM,
+and 4000 random frames from a fixed seed. In the sign-off run's logic bench
+it made 81,956 checks of TRIM,
 TEST and SDO with no failure. The reset test, with RST_N low from time
 zero, a reset after power-up and a reset inside a frame, checked the
 outputs 1184 times for unknown values and found none. A planted fault, a
 bit count that stops at 16 so that longer frames are applied, fails the
 bench.
 
-The stock flow on sky130hd gives the figures below, each corner timed
-alone with its own Liberty file on the routed design's parasitics.
+The stock flow on sky130hd gives the figures below (flow bench of the
+sign-off run), each corner timed alone with its own Liberty file on the
+routed design's parasitics.
 
 | Figure | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) |
 |---|---|---|
@@ -374,7 +382,7 @@ every reset, before the laser is used.
 
 The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
 the transceiver's reference source at least 346 mV at code 18 (ss_cold,
-sense bench) and at least 310 mV at every code and corner (DC operating
+sense bench, extracted core) and at least 310 mV at every code and corner (DC operating
 points of codes 0 to 31, schematic, sortail design notes, section 19).
 
 The trimmed current follows the laser's anode through the cathode level,
@@ -389,9 +397,11 @@ voltage.
 
 The items below are listed in signoff/pending or are stretch targets.
 
-| Item | Figure | Target |
-|---|---|---|
-| Trimmed current at ff with a 2.85 V anode after a 3.0 V trim | 7.33 mA | 7.52 mA |
-| Switched tail's gain on the slower edge at equal overshoot | 0.62% (tt), 1.61% (ss_hot) | 10% (design target) |
-| ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) |
-| PRBS7 deterministic jitter (model) | 27.3 ps at ss_hot | 25 ps (stretch) |
+| Item | Figure | Target | Run |
+|---|---|---|---|
+| Trimmed current at ff with a 2.85 V anode after a 3.0 V trim | 7.33 mA | 7.52 mA | trim bench at the crossings, extracted core, outside CI |
+| Switched tail's gain on the slower edge at equal overshoot | 0.62% (tt), 1.61% (ss_hot) | 10% (design target) | constant bench, schematic core |
+| ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) | mux deck, schematic |
+| Fall at ss_hot | 117.6 ps | 110 ps (design budget) | corner bench, extracted core |
+| Overshoot at ss_cold | 6.62% | 6.5% (design budget) | corner bench, extracted core |
+| PRBS7 deterministic jitter | 27.3 ps at ss_hot | 25 ps (stretch) | model bench, model |

@@ -477,11 +477,11 @@ now include the laser's own pole: at tt the rise went from 62.5 to 67.0 ps,
 the fall from 98.1 to 102.2 ps and the overshoot from 3.86 to 3.59%; at
 ss_hot the fall went from 114.0 to 117.6 ps; at ss_cold the overshoot went
 from 7.07 to 6.62% (corner bench, extracted core, single runs with the
-probe moved).
+probe moved). The figures of section 24 were taken with the old probe.
 
 ## 27. The model's rise runs about 10% slow
 
-**Seen.** The model's rise is 8.8 to 11.3% longer than the transistors' at
+**Seen.** The model's rise is 8.7 to 11.3% longer than the transistors' at
 every locked corner (model bench, extracted core), inside the specification's
 15% but with little margin. The gates, node A and the cathode pole each
 match the transistors closely in the step run at tt. What differs is the
