@@ -10,9 +10,9 @@ import klayout.db as db
 
 # ---------------------------------------------------------------- device sizes
 
-SWITCH_FINGER_W = 10.0      # XM1, XM2
+SWITCH_FINGER_W = 13.0      # XM1, XM2
 SWITCH_FINGERS  = 40
-SWITCH_L        = 0.15
+SWITCH_L        = 0.2
 REPLICA_FINGERS = 2         # XMR, XMB, XMRO, XMBO, fingers of SWITCH_FINGER_W
 TAIL_UNITS      = 20        # XT1 to XT20, besides XTR and XTB
 TAIL_FINGER_W   = 35.0

@@ -5,13 +5,17 @@
 .subckt core OUT OUTB GP GN VH VL VGT SNS XREF VSS
 
 * ---------------------------------------------------------------- switch pair
-* 400 um at minimum length holds the overdrive near 0.1 V at 8 mA and
-* keeps node A as high as the ss, -20 C headroom chain allows. Fingers of
-* 10 um, the replica switch's own, so the replicas sit among them.
-XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=40
-+      ad=58 as=63 pd=412 ps=433
-XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400 l=0.15 nf=40
-+      ad=58 as=63 pd=412 ps=433
+* L = 0.2 um, because at 0.15 um the cathode moved node A 27 mV per 0.3 V
+* at ff, -20 C through drain-induced barrier lowering, and the divider
+* passed a quarter of that to the tail (9 mV at 0.2 um, device sweep).
+* 520 um keeps W/L near that of the former 400 um x 0.15 um, so the
+* overdrive stays near 0.1 V at 8 mA and node A as high as the ss, -20 C
+* headroom chain allows. Fingers of 13 um, the replica switch's own, so the
+* replicas sit among them.
+XM1    OUT  GP   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=520 l=0.2 nf=40
++      ad=75.4 as=81.9 pd=532 ps=559
+XM2    OUTB GN   A    VSS  sky130_fd_pr__nfet_01v8_lvt  w=520 l=0.2 nf=40
++      ad=75.4 as=81.9 pd=532 ps=559
 
 * ---------------------------------------------------------------- tail
 * Twenty units of 70 um at L = 0.35, 400 uA each, Vdsat near 0.11 V for
@@ -115,13 +119,13 @@ XCB20   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
 * divider unit, biased at every moment. Its drain SNS goes to the mux.
-XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
-+      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
++      ad=3.77 as=7.54 pd=27.2 ps=54.4
 * Off partner on VL, the switch gates' low level. It takes the share of the
 * tail that the main off switch takes (about 1% at tt), so the ratio does
 * not carry it. Its drain returns on OUTB, as the main off switch's does.
-XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
-+      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
++      ad=3.77 as=7.54 pd=27.2 ps=54.4
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
@@ -132,10 +136,10 @@ XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * XREF, so its switch current, not its tail current, is what the mirror
 * loop holds. The divider current then cancels in the ratio, and the sense
 * replica's drain level never reaches the bias.
-XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
-+      ad=2.9 as=5.8 pd=21.2 ps=42.4
-XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=2
-+      ad=2.9 as=5.8 pd=21.2 ps=42.4
+XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
++      ad=3.77 as=7.54 pd=27.2 ps=54.4
+XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
++      ad=3.77 as=7.54 pd=27.2 ps=54.4
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
