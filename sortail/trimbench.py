@@ -66,12 +66,19 @@ def tail_unit_probe(netlist):
     raise BenchError(f"{netlist}: no {TAIL_MODEL} from A to VSS with its gate on TG in the core")
 
 
-def _circuit(header, netlist, tester):
-    conditions = None
-    if tester:
-        conditions = [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD} vlaser={TESTER_VLASER}"]
+def conditions(vdd=None, temp=None, vlaser=None):
+    """Lines that override the corner's supply, temperature or anode in one run."""
+    lines = [] if temp is None else [f".temp {temp}"]
+    params = [f"{name}={value}" for name, value in (("vdd", vdd), ("vlaser", vlaser)) if value is not None]
+    return lines + ([".param " + " ".join(params)] if params else [])
+
+
+TESTER = conditions(TESTER_VDD, TESTER_TEMP, TESTER_VLASER)
+
+
+def _circuit(header, netlist, overrides=None):
     return circuit_lines("sortail trim bench run", header, netlist, ROOT / "spice" / "sortail.spice",
-                         conditions) + [f"VATEST atest 0  {{vlaser-{ATEST_DROP}}}"]
+                         overrides) + [f"VATEST atest 0  {{vlaser-{ATEST_DROP}}}"]
 
 
 def search_deck(header, netlist, code):
@@ -79,7 +86,7 @@ def search_deck(header, netlist, code):
     serial, end = serial_sources([Reset(), frame_word(test=1, trim=code)], SCK_S, EDGE_S)
     start = end + SETTLE_S
     stop = start + WINDOW_S
-    lines = _circuit(header, netlist, tester=True) + serial + [
+    lines = _circuit(header, netlist, TESTER) + serial + [
         "VDP    dp_src vdd 0",
         "VDN    dn_src vdd -0.4",
         "RDP    dp_src dinp 50",
@@ -95,15 +102,16 @@ def search_deck(header, netlist, code):
     return "\n".join(lines) + "\n"
 
 
-def pattern_deck(header, netlist, sequence, vdsat):
-    """The corner's own conditions, a frame sequence, then the 32-bit pattern."""
+def pattern_deck(header, netlist, sequence, vdsat, overrides=None):
+    """A frame sequence, then the 32-bit pattern, at the corner's own conditions
+    unless overridden."""
     serial, end = serial_sources(sequence, FAST_SCK_S, FAST_EDGE_S)
     stream = replace(make_stream(CORNER32, repeats=2, lead=4, name="trim32"),
                      t0_s=end + DATA_GAP_S)
     data, _ = stream_source(stream)
     first = stream.start(stream.judged_first)
     window = (first + 1.2e-9, first + 1.9e-9)
-    lines = _circuit(header, netlist, tester=False) + serial + data + [
+    lines = _circuit(header, netlist, overrides) + serial + data + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
