@@ -15,9 +15,9 @@ include mk/rtl.mk
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_high_supply \
                     ss_low_core_high_anode ff_high_core_low_anode
-CROSSING_BENCHES := corner sense loop trim
+CROSSING_BENCHES := corner sense loop trim drift
 
-.PHONY: setup typ corner sense loop trim constant model eye logic flow crossings patterns layout \
+.PHONY: setup typ corner sense loop trim drift constant model eye logic flow crossings patterns layout \
         pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
@@ -39,7 +39,7 @@ typ: setup rtl layout
 corner sense loop: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trim constant model: setup rtl layout
+trim drift constant model: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The model bench at one corner, then its PRBS7 eye as a PNG in build/eye
