@@ -554,3 +554,52 @@ current by 1.2% per 10 mV through node A and the tail line, and it would
 move the switch gates away from VH and VL, on which the replicas are
 biased, so the sense ratio would shift with it. Cancelling the 21.5 ps
 would take about 55 mV. The stretch target is left unmet in this release.
+
+## 32. The modulation current followed the cathode (review finding H1)
+
+**Failed.** Trimmed at the tester's 3.0 V anode and run with a 2.85 V anode,
+ff, 1.89 V, -20 C gave 7.33 mA, below the specification's 7.52 mA (trim
+bench, ff_low_anode, extracted core). At the reset code the current moved
+-5.1% from 3.0 to 2.85 V at ff_cold and -3.0% at tt, and -5.8% in all from
+the tester's point to ff_cold (drift bench, extracted core, 0.15 um switch).
+
+**Cause.** The on switch's drain-induced barrier lowering. With its gate at
+the corner's high level and 8.4 mA in it, a 0.15 um switch moves node A
+27 mV for 0.3 V of drain at ff, -20 C and 13 mV at ss, -20 C (device sweep).
+The divider passes a quarter of that to the tail gate, about 4.5% of
+current for 10 mV of A. The bias replica's drain is held at 0.76 VDD, so
+it sees the supply instead of the cathode, and the same effect then
+follows VDD.
+
+**Fix.** Every switch device is 0.2 um long: the main pair 520 um (40
+fingers of 13 um, W/L near the old 400 um at 0.15 um) and the four replica
+switch units 26 um. The same sweep gives 9.2 mV at ff, -20 C and 6.4 mV at
+ss, -20 C, and node A at ss, -20 C stays within 1 mV of the 0.15 um
+switch's level. The trimmed current at ff_low_anode is 7.76 mA (trim
+bench, extracted core, before the gate drive was changed). The drift bench
+gives the figures below (extracted core, with the first circuit's gate
+drive).
+
+| Corner | Tester point (mA) | 2.85 / 3.0 / 3.15 V (mA) | From the tester (%) | Anode alone (%) |
+|---|---|---|---|---|
+| tt | 7.977 | 7.875 / 7.977 / 8.076 | -1.28 | -1.28 |
+| ss_cold | 8.008 | 7.984 / 8.080 / 8.174 | 2.08 | -1.18 |
+| ss_hot | 8.008 | 7.878 / 7.958 / 8.034 | -1.61 | -0.99 |
+| ff_cold, ff_low_anode | 7.957 | 7.863 / 7.997 / 8.128 | 2.15 | -1.68 |
+
+The whole drift is inside its ±2.5% budget, and the anode alone misses its
+±1.5% budget at ff only. Three switch lengths were run with the same gate
+drive (drift bench at ff_cold, corner bench at ss_hot, extracted core).
+
+| Attempt | Anode alone, ff_cold (%) | From the tester, ff_cold (%) | Fall at ss_hot (ps) |
+|---|---|---|---|
+| 0.15 um, 400 um (before) | -5.12 | -5.81 | 117.6 |
+| 1. 0.2 um, 520 um | -1.68 | 2.15 | 147.4 |
+| 2. 0.22 um, 572 um | -1.35 | 1.91 | 161.9 |
+| 3. 0.25 um, 667 um | -1.27 | 1.86 | 189.0 |
+
+The 0.22 and 0.25 um switches meet the anode budget, but each step in
+length costs the fall far more than it gains, because the followers drive
+the larger gate. The anode effect also shrinks more slowly than the
+switch's sweep, so part of it is not node A's drain-induced shift. The
+product keeps 0.2 um, and the anode budget stands unmet at ff with -1.68%.
