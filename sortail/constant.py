@@ -45,6 +45,13 @@ class Edges:
         return max(self.rise_ps, self.fall_ps)
 
 
+def gain_pct(switched_ps, constant_ps):
+    """How much shorter the switched tail's edge is, as a share of the constant tail's."""
+    if not (constant_ps > 0 and switched_ps > 0):
+        raise BenchError(f"edge times {switched_ps!r} and {constant_ps!r} ps must both be positive")
+    return 100 * (1 - switched_ps / constant_ps)
+
+
 # ---------------------------------------------------------------- variants
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -223,7 +230,9 @@ def compare(header, netlist, folder, vdd):
         "constant_rise_ps":       constant.rise_ps,
         "constant_fall_ps":       constant.fall_ps,
         "constant_overshoot_pct": constant.overshoot_pct,
-        "slower_edge_gain_pct":   100 * (1 - switched.slower_ps / constant.slower_ps),
+        "rise_gain_pct":          gain_pct(switched.rise_ps, constant.rise_ps),
+        "fall_gain_pct":          gain_pct(switched.fall_ps, constant.fall_ps),
+        "slower_edge_gain_pct":   gain_pct(switched.slower_ps, constant.slower_ps),
         "search_runs":            len(tried),
     }
 

@@ -137,3 +137,16 @@ def test_report_fails_on_a_known_error(capsys):
     assert report("tool", broken, (BenchError,)) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "tool: no drive matched" in captured.err
+
+
+# ---------------------------------------------------------------- edge gains
+
+def test_gain_known_value():
+    assert constant.gain_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert constant.gain_pct(110.0, 100.0) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("switched, constant_ps", [(0.0, 100.0), (90.0, 0.0), (90.0, float("nan"))])
+def test_gain_without_edges_fails(switched, constant_ps):
+    with pytest.raises(BenchError):
+        constant.gain_pct(switched, constant_ps)
