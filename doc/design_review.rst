@@ -16,7 +16,13 @@ waveforms. Rows G1 to G6 come from the review of the plan as changed by the
 corner and mismatch work (off partners on VL, the IREF pin amplifier, the
 new tail and level-shifter sizes), made by reading the specification and the
 changed plan and by runs of copies of the netlists on the schematic at the
-locked corners and at crossings of the specification's ranges. The second
+locked corners and at crossings of the specification's ranges. Rows H1 to
+H6 come from the review of the release, which read its netlists and
+configurations, ran CI again in a clean clone, and ran benches outside the
+project on the extracted core (an anode sweep at a fixed code, supply
+steps, longer patterns, the core alone driven by ideal gate ramps). Rows
+P1, P4 and P5 come from a reading of the plan for the margins work, once,
+before it was built. The second
 and third were made by reading the specification and the plan and by short
 simulations of sub-circuits built from the plan, not of the project's
 netlists.
@@ -294,3 +300,30 @@ netlists.
      - The margin meets the specification's 100 mV. The load's comment
        was corrected.
      - tail_headroom (trim, ss_cold)
+   * - H1
+     - Trimmed at the tester's 3.0 V anode and run at 2.85 V, ff, 1.89 V,
+       -20 C gives 7.33 mA. Node A moves 13 to 20 mV per 150 mV of
+       cathode through the 0.15 um switch's drain-induced barrier
+       lowering, and the divider passes a quarter of it to the tail.
+     - misses a binding row in the field
+     - Switch and replica switch units at L = 0.2 um (520 um and 26 um).
+       7.76 mA at ff_low_anode. The anode alone still moves the current
+       -1.68% at ff against a 1.5% budget, and longer switches cost the
+       fall (design notes, section 32).
+     - imod_trimmed at ff_low_anode; drift bench at every corner
+   * - P1
+     - A cascode on the switch leaves its drain near 0.55 V at ss_cold
+       with a 2.85 V anode and the tail margin near 65 mV, and slows the
+       fall by 25 ps.
+     - would miss a row
+     - No cascode. The longer switch keeps node A within 1 mV at ss,
+       -20 C, and the replica switch units are lengthened with it.
+     - tail_headroom (trim, ss_cold); corner bench at ss_hot
+   * - P4
+     - An anode-only budget of 2% leaves 7.58 mA at ff_low_anode with
+       nothing for the trimmed mismatch, because supply and temperature
+       already take 3.4% at ff_cold.
+     - budget error
+     - The whole drift from the tester's point is budgeted at 2.5%, and
+       the anode part at 1.5%. Both are rows of the project's own.
+     - drift_imod and drift_anode (drift bench, every corner)
