@@ -8,10 +8,13 @@ import os
 import sys
 from pathlib import Path
 
-from .patterns import PATTERN_DIR, PatternError, read_stream
-from .waveform import (LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE, GATE_N, GATE_P,
-                       WaveformError, bit_errors, edge_times_ps, idd_ma, imod_ma,
-                       judged_span, measure_levels, overshoot_pct, read_waveform, tail_dip)
+import numpy as np
+
+from .patterns import PATTERN_DIR, PatternError, read_stream, runs
+from .waveform import (EDGE_HIGH, EDGE_LOW, LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE, GATE_N,
+                       GATE_P, WaveformError, bit_errors, data_edges, edge_times_ps, idd_ma,
+                       imod_ma, judged_span, measure_levels, overshoot_pct, read_waveform,
+                       settled_windows, tail_dip)
 
 # ---------------------------------------------------------------- benches
 
@@ -52,6 +55,66 @@ def register_state(wave):
     return bits[0], int("".join(map(str, bits[1:])), 2)
 
 
+# ---------------------------------------------------------------- switch gates
+
+def gate_levels(wave, stream, column):
+    """Settled low and high of a switch gate, and +1 if it is high for ones, -1 if for zeros."""
+    means = {0: [], 1: []}
+    for begin, stop, bit in settled_windows(stream):
+        means[bit].append(wave.mean(column, begin, stop))
+    for bit in (0, 1):
+        if not means[bit]:
+            raise WaveformError(f"{stream.name}: no settled run of {bit}s for {column}")
+    zeros, ones = float(np.mean(means[0])), float(np.mean(means[1]))
+    if zeros == ones:
+        raise WaveformError(f"{wave.source}: {column} settles at {ones:.6g} V for both bits")
+    return min(zeros, ones), max(zeros, ones), (1 if ones > zeros else -1)
+
+
+def gate_edges_ps(wave, stream, columns=(GATE_P, GATE_N)):
+    """Worst 10-90% rise and fall of the switch gates over the judged edges, in ps.
+
+    Each gate's own settled levels set its 10 and 90% points. The middle
+    crossing is sought from half an input edge before the data boundary to
+    one UI after it, and the edge must settle within its run.
+    """
+    bits = stream.driven
+    ui = stream.ui_s
+    run_length = {start: length for start, length, _ in runs(bits)}
+    worst = {1: None, -1: None}
+    for column in columns:
+        low, high, polarity = gate_levels(wave, stream, column)
+        step = high - low
+        lower, upper, middle_level = low + EDGE_LOW * step, low + EDGE_HIGH * step, low + step / 2
+        for index in data_edges(stream):
+            direction = polarity if bits[index] else -polarity
+            boundary = stream.start(index)
+            middle = wave.crossings(column, middle_level, boundary - stream.edge_s / 2,
+                                    min(boundary + ui, wave.end), direction)
+            if not middle.size:
+                raise WaveformError(f"{wave.source}: {column} does not cross its middle level "
+                                    f"after the data edge at {boundary * 1e9:.4f} ns")
+            middle = float(middle[0])
+
+            # start level crossed last before the middle, end level first after it
+            start_level, end_level = (lower, upper) if direction > 0 else (upper, lower)
+            run_end = min(middle + run_length[index] * ui, wave.end)
+            starts = wave.crossings(column, start_level, max(middle - ui, wave.time[0]), middle,
+                                    direction)
+            ends = wave.crossings(column, end_level, middle, run_end, direction)
+            if not starts.size or not ends.size:
+                raise WaveformError(f"{wave.source}: {column} edge at {boundary * 1e9:.4f} ns "
+                                    f"does not span 10 to 90% within its bits")
+            duration = float(ends[0] - starts[-1]) * 1e12
+            worst[direction] = duration if worst[direction] is None else max(worst[direction], duration)
+
+    for direction in (1, -1):
+        if worst[direction] is None:
+            raise WaveformError(f"{stream.name}: no judged {'rise' if direction > 0 else 'fall'} "
+                                f"of the switch gates")
+    return worst[1], worst[-1]
+
+
 # ---------------------------------------------------------------- figures
 
 def figures(bench, wave, stream):
@@ -68,6 +131,7 @@ def figures(bench, wave, stream):
         found["imod_ma"] = imod_ma(levels)
         found["dip_mv"] = 1e3 * dip
         found["dip_delay_ps"] = delay
+        found["gate_rise_ps"], found["gate_fall_ps"] = gate_edges_ps(wave, stream)
 
     elif bench == "typ":
         found["bit_errors"] = bit_errors(wave, stream, levels)

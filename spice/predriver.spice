@@ -2,7 +2,7 @@
 * predriver.spice    resistor-loaded CML predriver and VBN bias
 * ---------------------------------------------------------------------------
 
-.subckt predriver VDD VSS DINP DINN VBN PDP PDN PL itail=3.6m
+.subckt predriver VDD VSS DINP DINN VBN PDP PDN PL itail=4.5m
 
 * bias diode
 * 10 um at 100 uA: 10 uA/um, the density every VBN mirror copies at L = 0.5
@@ -11,7 +11,7 @@ XMB    VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=10   l=0.5  nf=2
 
 * input pair
 * 13.3 um per mA of tail, so that 0.4 V of differential input steers the
-* whole tail at ss whatever itail is set to (48 um at 3.6 mA)
+* whole tail at ss whatever itail is set to (60 um at 4.5 mA)
 XMINP  PDN  DINP CS   VSS  sky130_fd_pr__nfet_01v8  w={48*itail/3.6m} l=0.15 nf=4
 +      ad={48*itail/3.6m*0.145} as={48*itail/3.6m*0.2175}
 +      pd={48*itail/3.6m*1.096} ps={48*itail/3.6m*1.646}
@@ -26,23 +26,24 @@ XMT    CS   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={10*itail/100u} l=0.5 nf=8
 +      pd={10*itail/100u+8} ps={10*itail/100u+10}
 
 * loads
-* 69 ohm (1.4 squares of 49.6 ohm) gives 0.25 V of swing at 3.6 mA. Most of
-* the load is the followers' gates. At 139 ohm and 1.8 mA this pole alone
-* gave PDP edges of 134 to 150 ps (corner bench deck, ss_hot, schematic).
-* The swing follows itail, which sizes the pair and the tail with it.
-XRLP   VDD  PDP  sky130_fd_pr__res_generic_po w=9 l=12.6
-XRLN   VDD  PDN  sky130_fd_pr__res_generic_po w=9 l=12.6
+* 40 ohm (0.81 squares of 49.6 ohm) gives 0.18 V of swing at 4.5 mA, which
+* the steered follower sinks raise to 0.23 V at the switch gates (model
+* bench, tt). Most of the load is the followers' gates. The low resistance
+* also leaves the followers' outputs less inductive, so the faster gates
+* ring less. The swing follows itail, which sizes the pair and the tail
+* with it.
+XRLP   VDD  PDP  sky130_fd_pr__res_generic_po w=9 l=7.3
+XRLN   VDD  PDN  sky130_fd_pr__res_generic_po w=9 l=7.3
 
 * low-level replica
 * A tenth of the tail current in about ten times the load gives PL at the
 * outputs' low level, for the replicas' off switches in the core. The load
-* is 12.9 squares, 9.2 times the outputs' 1.4, because the sink's drain sits
-* 0.6 V above the tail's and carries 8% more (PL within 3 mV of PDN low at
-* tt, ss_cold and ff_cold, DC operating point).
+* is 7.47 squares, 9.2 times the outputs' 0.81, because the sink's drain
+* sits 0.6 V above the tail's and carries 8% more.
 XMTL   PL   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w={itail/100u} l=0.5 nf=2
 +      ad={itail/100u*0.145} as={itail/100u*0.29}
 +      pd={itail/100u+2} ps={itail/100u+4}
-XRLL   VDD  PL   sky130_fd_pr__res_generic_po w=9 l=116
+XRLL   VDD  PL   sky130_fd_pr__res_generic_po w=9 l=67.2
 
 * wire loads
 CWP    PDP  VSS  12f

@@ -327,6 +327,82 @@ def test_gates_that_never_cross_raise():
         tail_dip(wave, CORNER, measure_levels(wave, CORNER))
 
 
+# ---------------------------------------------------------------- switch gate edges
+
+GATE_LOW = 0.9
+GATE_HIGH = 1.15
+
+
+def gate_columns(stream, times, p_edges=(100 * PS, 150 * PS), n_edges=(100 * PS, 150 * PS),
+                 p_ramps=None, n_ramps=None):
+    """GP high for ones and GN high for zeros, each (rise, fall) as linear ramps."""
+    inverted = [1 - bit for bit in stream.driven]
+    gate_p = laser(stream, times, rise=p_edges[0], fall=p_edges[1], latency=GATE_DELAY,
+                   ramps=p_ramps, low=GATE_LOW, high=GATE_HIGH)
+    gate_n = laser(stream, times, rise=n_edges[0], fall=n_edges[1], latency=GATE_DELAY,
+                   ramps=n_ramps, bits=inverted, low=GATE_LOW, high=GATE_HIGH)
+    return {"v_gp": gate_p, "v_gn": gate_n}
+
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 150 * PS), (150 * PS, 100 * PS)])
+def test_gate_rise_and_fall_are_not_swapped(rise, fall):
+    times = grid(CORNER)
+    wave = wave_of(times, **gate_columns(CORNER, times, (rise, fall), (rise, fall)))
+    rise_ps, fall_ps = post.gate_edges_ps(wave, CORNER)
+    assert rise_ps == pytest.approx(0.8 * rise / PS, abs=0.01)
+    assert fall_ps == pytest.approx(0.8 * fall / PS, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_gate", ["v_gp", "v_gn"])
+def test_gate_edges_take_the_worst_of_both_gates(slow_gate):
+    slow, fast = (200 * PS, 250 * PS), (100 * PS, 100 * PS)
+    edges_of = {"v_gp": fast, "v_gn": fast, slow_gate: slow}
+    times = grid(CORNER)
+    wave = wave_of(times, **gate_columns(CORNER, times, edges_of["v_gp"], edges_of["v_gn"]))
+    assert post.gate_edges_ps(wave, CORNER) == (pytest.approx(160, abs=0.01),
+                                                 pytest.approx(200, abs=0.01))
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_gate_edges_take_the_worst_edge(slow_first):
+    rising = edges(CORNER, bit=1)
+    first, second = (200 * PS, 125 * PS) if slow_first else (125 * PS, 200 * PS)
+    ramps = {rising[1]: first, rising[4]: second}
+    times = grid(CORNER)
+    wave = wave_of(times, **gate_columns(CORNER, times, (100 * PS, 100 * PS),
+                                         (100 * PS, 100 * PS), p_ramps=ramps))
+    rise_ps, fall_ps = post.gate_edges_ps(wave, CORNER)
+    assert rise_ps == pytest.approx(160, abs=0.01)
+    assert fall_ps == pytest.approx(80, abs=0.01)
+
+
+def test_flat_gate_raises():
+    times = grid(CORNER)
+    columns = gate_columns(CORNER, times)
+    columns["v_gn"] = np.full(times.size, GATE_HIGH)
+    wave = wave_of(times, **columns)
+    with pytest.raises(WaveformError, match="both bits"):
+        post.gate_edges_ps(wave, CORNER)
+
+
+def test_gate_edge_that_never_settles_raises():
+    rising = edges(CORNER, bit=1)
+    times = grid(CORNER)
+    columns = gate_columns(CORNER, times)
+    bit = (times > CORNER.start(rising[1])) & (times < CORNER.start(rising[1] + 2))
+    columns["v_gp"][bit] = np.minimum(columns["v_gp"][bit], GATE_LOW + 0.85 * (GATE_HIGH - GATE_LOW))
+    wave = wave_of(times, **columns)
+    with pytest.raises(WaveformError, match="10 to 90%"):
+        post.gate_edges_ps(wave, CORNER)
+
+
+def test_missing_gate_column_raises():
+    times = grid(CORNER)
+    wave = wave_of(times, v_gp=gate_columns(CORNER, times)["v_gp"])
+    with pytest.raises(WaveformError, match="v_gn"):
+        post.gate_edges_ps(wave, CORNER)
+
+
 # ---------------------------------------------------------------- supply current
 
 def test_idd_subtracts_named_columns():
@@ -396,7 +472,7 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
     assert code == 0, err
     found = parse(out)
     assert list(found) == ["bit_errors", "rise_ps", "fall_ps", "overshoot_pct", "imod_ma",
-                           "dip_mv", "dip_delay_ps"]
+                           "dip_mv", "dip_delay_ps", "gate_rise_ps", "gate_fall_ps"]
     assert found["bit_errors"] == 0
     assert found["rise_ps"] == pytest.approx(80, abs=0.01)
     assert found["fall_ps"] == pytest.approx(120, abs=0.01)
@@ -404,6 +480,8 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
     assert found["imod_ma"] == pytest.approx(8.0, rel=1e-6)
     assert found["dip_mv"] == pytest.approx(30.0, abs=1e-6)
     assert found["dip_delay_ps"] == pytest.approx(40.0, abs=0.01)
+    assert found["gate_rise_ps"] == pytest.approx(48, abs=0.01)
+    assert found["gate_fall_ps"] == pytest.approx(48, abs=0.01)
 
 
 def test_post_typical(tmp_path, monkeypatch, capsys):
