@@ -102,6 +102,28 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class Drain:
+    """The laser-side switch's drain conductance against gate-source voltage.
+
+    The switch table holds each point at its settled cathode, so this term
+    carries the current that the switch gains while the cathode lags its
+    settled level behind the laser's pole.
+    """
+    vgs_v:         np.ndarray
+    conductance_s: np.ndarray
+
+    def __post_init__(self):
+        vgs, conductance = _table("a drain table", self.vgs_v, self.conductance_s, 3)
+        if np.any(conductance < 0):
+            raise ModelError("a drain table's conductances must not be negative")
+        object.__setattr__(self, "vgs_v", vgs)
+        object.__setattr__(self, "conductance_s", conductance)
+
+    def at(self, vgs):
+        return np.interp(vgs, self.vgs_v, self.conductance_s)
+
+
+@dataclass(frozen=True)
 class Tail:
     """Tail current, linear in the common-source node A through the divider."""
     current_a:     float
@@ -122,10 +144,17 @@ class Parameters:
     node_f:      float      # capacitance of node A
     laser_tau_s: float      # laser, pad and drain pole of the cathode
     bias_a:      float      # bench bias sink through the laser
+    drain:       Drain | None = None
+    laser_ohm:   float = 20.0
+    drain_charge_f: float = 0.0     # laser-side drain's share of the gate charge
 
     def __post_init__(self):
         _positive("node capacitance", self.node_f)
+        if not (isinstance(self.drain_charge_f, (int, float)) and math.isfinite(self.drain_charge_f)
+                and self.drain_charge_f >= 0):
+            raise ModelError(f"drain charge capacitance must be zero or positive, not {self.drain_charge_f!r}")
         _positive("laser time constant", self.laser_tau_s)
+        _positive("laser resistance", self.laser_ohm)
         for gate in (self.gate_p, self.gate_n):
             if not gate.high_v > gate.low_v:
                 raise ModelError(f"gate high level {gate.high_v} must lie above its low level {gate.low_v}")
@@ -167,6 +196,20 @@ def node_balance(params, gate_p, gate_n, node):
     """Current into node A: both switches in, the tail out."""
     return (params.switch_p.current(gate_p - node) + params.switch_n.current(gate_n - node)
             - params.tail.current(node))
+
+
+def drain_current(params, vgs, last_vgs, laser, step_s):
+    """The laser-side switch's channel current, and the current its drain takes from the cathode."""
+    channel = params.switch_p.current(vgs)
+
+    # The cathode sits R (channel + bias - laser) above its settled level.
+    if params.drain is not None:
+        channel = channel + params.drain.at(vgs) * params.laser_ohm * (channel + params.bias_a - laser)
+
+    # The drain gives up its share of the channel's charge as the switch
+    # turns on and takes it back as it turns off. The source's share is left
+    # out, because node A's own capacitance dwarfs it.
+    return channel, channel - params.drain_charge_f * (vgs - last_vgs) / step_s
 
 
 def settled_node(params, gate_p, gate_n):
@@ -211,15 +254,18 @@ def simulate(params, records, ui_s=UI_S, step_s=STEP_S, offsets=None):
     laser = params.switch_p.current(gate_p[0] - node) + params.bias_a
     decay = 1 - math.exp(-step_s / params.laser_tau_s)
     scale = step_s / params.node_f
-    switch_p, switch_n, tail = params.switch_p.current, params.switch_n.current, params.tail
+    switch_n, tail = params.switch_n.current, params.tail
     output = np.empty_like(gate_p)
+    last_vgs = gate_p[0] - node
     for index in range(times.size):
-        drain = switch_p(gate_p[index] - node)
+        vgs = gate_p[index] - node
+        channel, drain = drain_current(params, vgs, last_vgs, laser, step_s)
+        last_vgs = vgs
 
         # cathode pole: laser capacitance, pad and drain against the 20 ohm
         laser = laser + decay * (drain + params.bias_a - laser)
         output[index] = laser
-        node = node + scale * (drain + switch_n(gate_n[index] - node)
+        node = node + scale * (channel + switch_n(gate_n[index] - node)
                                - tail.current_a - tail.conductance_s * (node - tail.node_v))
     return times, output
 
@@ -300,6 +346,27 @@ def node_capacitance(frequency, admittance, band):
     return value
 
 
+def drain_charge(frequency, admittance, band):
+    """The drain's share of the gate charge from its transadmittance i_d / v_gs.
+
+    A conducting switch gives gm - jwC: a positive real part, and the
+    drain's current lagging the gate by C.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise ModelError("a transadmittance needs finite values, one a frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"fewer than two points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    if not np.all(admittance[inside].real > 0):
+        raise ModelError("the drain's transconductance is not positive, so the switch does not conduct")
+    value = float(np.mean(-admittance[inside].imag / (2 * math.pi * frequency[inside])))
+    if not value > 0:
+        raise ModelError(f"the drain's charge share comes out as {value:.3g} F")
+    return value
+
+
 def tail_line(node, tail):
     node = np.asarray(node, dtype=float)
     tail = np.asarray(tail, dtype=float)
@@ -308,6 +375,38 @@ def tail_line(node, tail):
     slope, offset = np.polyfit(node, tail, 1)
     middle = float(np.mean(node))
     return Tail(float(offset + slope * middle), middle, float(slope))
+
+
+def drain_table(vgs, current, cathode, vgs_shifted, current_shifted, cathode_shifted):
+    """Drain conductance of a switch from two sweeps at different cathode levels.
+
+    Each sweep gives current and cathode voltage against gate-source voltage.
+    The conductance is their difference at equal gate-source voltage, over the
+    overlap of the two sweeps, and is taken as zero where noise makes it negative.
+    """
+    first = _sweep(vgs, current, cathode)
+    second = _sweep(vgs_shifted, current_shifted, cathode_shifted)
+    low, high = max(first[0][0], second[0][0]), min(first[0][-1], second[0][-1])
+    grid = first[0][(first[0] >= low) & (first[0] <= high)]
+    if grid.size < 3:
+        raise ModelError("the two drain sweeps overlap in fewer than three points")
+    rise = np.interp(grid, second[0], second[2]) - np.interp(grid, first[0], first[2])
+    if np.any(np.abs(rise) < 1e-3):
+        raise ModelError("the two drain sweeps hold the cathode within 1 mV of each other")
+    gain = np.interp(grid, second[0], second[1]) - np.interp(grid, first[0], first[1])
+    return Drain(grid, np.maximum(gain / rise, 0.0))
+
+
+def _sweep(vgs, current, cathode):
+    vgs, current, cathode = (np.asarray(values, dtype=float) for values in (vgs, current, cathode))
+    if not (vgs.shape == current.shape == cathode.shape) or vgs.size < 3:
+        raise ModelError("a drain sweep needs three or more matching points")
+    if not all(np.all(np.isfinite(values)) for values in (vgs, current, cathode)):
+        raise ModelError("a drain sweep holds a non-finite value")
+    order = np.argsort(vgs, kind="stable")
+    vgs, current, cathode = vgs[order], current[order], cathode[order]
+    keep = np.concatenate(([True], np.diff(vgs) > 1e-6))
+    return vgs[keep], current[keep], cathode[keep]
 
 
 def switch_table(vgs, current):

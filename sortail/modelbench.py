@@ -35,8 +35,9 @@ TRAN_STEP_S = 4e-12         # largest step of the transient runs, as in the corn
 AC_BAND     = (1e7, 1e11)
 LASER_FIT   = (1e8, 3e10)   # one-pole fit of the cathode
 NODE_BAND   = (5e9, 2e10)   # node A capacitance, around the edges' own frequencies
+CHARGE_BAND = (1e9, 5e9)    # drain charge, below the held nodes' own poles
 NOISE_BAND  = (1.5e6, 1e10) # bit rate / 1667 up to 4 bit rates
-LASER_OHM   = 20.0
+ANODE_SHIFT = 0.1           # second switch sweep, for the drain conductance
 DAC_BITS    = 5
 CHECKED_RESISTORS = ("r.xdut.xroff.rsky130_fd_pr__res_generic_po",
                      "r.xdut.xpre.xrlp.rsky130_fd_pr__res_generic_po")
@@ -51,15 +52,16 @@ EYE_TRACES  = 200
 
 # ---------------------------------------------------------------- decks
 
-def circuit(header, netlist, code=CODE):
+def circuit(header, netlist, code=CODE, anode_shift=0.0):
     """Driver, laser and supplies with TRIM and TEST held by sources."""
+    anode = "{vlaser}" if anode_shift == 0 else f"{{vlaser+{anode_shift:g}}}"
     lines = [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'sortail.spice'}",
         f".include {ROOT / 'benches' / 'laser.spice'}",
         "VDD    vdd   0  {vdd}",
-        "VLAS   anode 0  {vlaser}",
+        f"VLAS   anode 0  {anode}",
         "IREF   vdd   iref  500u",
         "IBIAS  vdd   ibias 100u",
         "VTEST  test  0  0",
@@ -103,9 +105,10 @@ def transient_deck(header, netlist, stream, title):
     ])
 
 
-def sweep_deck(header, netlist):
-    return deck("sortail model: switch and tail against the input", circuit(header, netlist) + held_data(), [
-        "save i(v.xlas.vlsense) v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) "
+def sweep_deck(header, netlist, anode_shift=0.0):
+    return deck("sortail model: switch and tail against the input",
+                circuit(header, netlist, anode_shift=anode_shift) + held_data(), [
+        "save i(v.xlas.vlsense) v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) v(out) "
         "@r.xdut.xroff.rsky130_fd_pr__res_generic_po[i]",
         f"dc vx {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}",
         "let i_laser = i(v.xlas.vlsense)",
@@ -113,7 +116,8 @@ def sweep_deck(header, netlist):
         "let v_gp = v(xdut.gp)",
         "let v_gn = v(xdut.gn)",
         "let v_a = v(xdut.xcore.a)",
-        "wrdata sweep.txt v_gp v_gn v_a i_laser i_off",
+        "let v_out = v(out)",
+        "wrdata sweep.txt v_gp v_gn v_a v_out i_laser i_off",
     ])
 
 
@@ -147,6 +151,25 @@ def small_signal_deck(header, netlist):
         f"ac dec 20 {AC_BAND[0]:g} {AC_BAND[1]:g}",
         "let z = v(xdut.xcore.a)",
         "wrdata node.txt real(z) imag(z)",
+    ])
+
+
+def charge_deck(header, netlist):
+    """The laser-side drain's current for a gate moved against a held node A and cathode.
+
+    One farad holds each node at AC and leaves its operating point alone. The
+    drain takes its current through VHOLD, so i(VHOLD) is its negative.
+    """
+    lines = circuit(header, netlist) + held_data() + [
+        "CHOLDA xdut.xcore.a 0  1",
+        "CHOLDO out hold  1",
+        "VHOLD  hold 0  0",
+        "IGATE  0 xdut.gp  dc 0 ac 1",
+    ]
+    return deck("sortail model: drain charge at the crossing", lines, [
+        f"ac dec 10 {CHARGE_BAND[0]:g} {CHARGE_BAND[1]:g}",
+        "let y = -i(vhold) / v(xdut.gp)",
+        "wrdata charge.txt real(y) imag(y)",
     ])
 
 
@@ -197,12 +220,22 @@ def complex_column(table, prefix):
     return table[real[0]] + 1j * table[imag[0]]
 
 
-def laser_bias(path=ROOT / "benches" / "laser.spice"):
-    """The bench's bias sink through the laser, read from the laser model itself."""
-    found = re.findall(r"^IBSINK\s+\S+\s+\S+\s+(\S+)\s*$", Path(path).read_text(), re.M | re.I)
+def laser_value(name, path=ROOT / "benches" / "laser.spice"):
+    """The value of one two-terminal element of the bench's laser model."""
+    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", Path(path).read_text(), re.M | re.I)
     if len(found) != 1:
-        raise BenchError(f"{path}: expected one IBSINK line, found {len(found)}")
+        raise BenchError(f"{path}: expected one {name} line, found {len(found)}")
     return spice_number(found[0])
+
+
+def laser_bias(path=ROOT / "benches" / "laser.spice"):
+    """The bench's bias sink through the laser."""
+    return laser_value("IBSINK", path)
+
+
+def laser_ohm(path=ROOT / "benches" / "laser.spice"):
+    """The laser's series resistance, in which the laser current is read."""
+    return laser_value("RLAS", path)
 
 
 # ---------------------------------------------------------------- parameters
@@ -234,6 +267,8 @@ def fit(folder, header, netlist):
     runs = {
         "step":  transient_deck(header, netlist, step_stream, "sortail model: one rise and one fall"),
         "sweep": sweep_deck(header, netlist),
+        "drain": sweep_deck(header, netlist, ANODE_SHIFT),
+        "charge": charge_deck(header, netlist),
         "small": small_signal_deck(header, netlist),
         "dac":   dac_text,
     }
@@ -246,10 +281,14 @@ def fit(folder, header, netlist):
     gate_p, gate_n = gate_parameters(step, step_stream)
 
     # switches and tail
-    sweep = read_table(folder / "sweep" / "sweep.txt", ("v_gp", "v_gn", "v_a", "i_laser", "i_off"))
+    columns = ("v_gp", "v_gn", "v_a", "v_out", "i_laser", "i_off")
+    sweep = read_table(folder / "sweep" / "sweep.txt", columns)
+    shifted = read_table(folder / "drain" / "sweep.txt", columns)
     bias = laser_bias()
     laser_side = sweep["i_laser"] - bias
     switch_p = model.switch_table(sweep["v_gp"] - sweep["v_a"], laser_side)
+    drain = model.drain_table(sweep["v_gp"] - sweep["v_a"], laser_side, sweep["v_out"],
+                              shifted["v_gp"] - shifted["v_a"], shifted["i_laser"] - bias, shifted["v_out"])
     switch_n = model.switch_table(sweep["v_gn"] - sweep["v_a"], sweep["i_off"])
     tail = model.tail_line(sweep["v_a"], laser_side + sweep["i_off"])
 
@@ -259,6 +298,10 @@ def fit(folder, header, netlist):
     inside = (cathode["frequency"] >= LASER_FIT[0]) & (cathode["frequency"] <= LASER_FIT[1])
     laser_gain, laser_tau = model.fit_pole(cathode["frequency"][inside], np.abs(response[inside]))
     node = read_table(folder / "small" / "node.txt", ("frequency",))
+
+    # the drain's current leads the gate by its share of the charge
+    charge = read_table(folder / "charge" / "charge.txt", ("frequency",))
+    drain_charge = model.drain_charge(charge["frequency"], complex_column(charge, "charge"), CHARGE_BAND)
 
     # INODE drives 1 A into node A, so the admittance is the inverse of its voltage
     admittance = 1 / complex_column(node, "node")
@@ -272,7 +315,8 @@ def fit(folder, header, netlist):
         if not checks[f"resistor{index}_v"] > 0:
             raise BenchError(f".noise gives no thermal noise for {name}, so the noise figures are void")
     noise = read_table(folder / "small" / "noise.txt", ("frequency", "density"))
-    noise_a = model.noise_rms(noise["frequency"], noise["density"], NOISE_BAND) / LASER_OHM
+    resistance = laser_ohm()
+    noise_a = model.noise_rms(noise["frequency"], noise["density"], NOISE_BAND) / resistance
 
     # DAC
     names = [f"i_{level}_{code}" for code in codes for level in ("high", "low")]
@@ -280,15 +324,18 @@ def fit(folder, header, netlist):
     step_of = {code: currents[f"i_high_{code}"] - currents[f"i_low_{code}"] for code in codes}
     dac = model.Dac(step_of[0], tuple(step_of[0] - step_of[1 << bit] for bit in range(DAC_BITS)))
 
-    params = model.Parameters(gate_p, gate_n, switch_p, switch_n, tail, node_f, laser_tau, bias)
+    params = model.Parameters(gate_p, gate_n, switch_p, switch_n, tail, node_f, laser_tau, bias,
+                              drain, resistance, drain_charge)
     record = {
         "gate_rise_ps":   1e12 * (gate_p.rise.crossing(0.9) - gate_p.rise.crossing(0.1)),
         "gate_fall_ps":   1e12 * (gate_p.fall.crossing(0.9) - gate_p.fall.crossing(0.1)),
         "gate_swing_mv":  1e3 * (gate_p.high_v - gate_p.low_v),
         "switch_gm_ms":   1e3 * switch_p.top_slope,
+        "switch_gds_ms":  1e3 * float(drain.at(switch_p.vgs_v[-1])),
         "tail_ma":        1e3 * tail.current_a,
         "tail_gm_ms":     1e3 * tail.conductance_s,
         "node_pf":        1e12 * node_f,
+        "drain_charge_pf": 1e12 * drain_charge,
         "laser_tau_ps":   1e12 * laser_tau,
         "laser_gain":     laser_gain,
         "noise_ua":       1e6 * noise_a,

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from sortail import model                                              # noqa: E402
 from sortail.bench import BenchError                                   # noqa: E402
-from sortail.modelbench import edges, laser_bias, model_wave, read_table   # noqa: E402
-from sortail.patterns import make_stream, CORNER32                     # noqa: E402
+from sortail.modelbench import edges, laser_bias, laser_ohm, model_wave, read_table   # noqa: E402
+from sortail.patterns import CORNER32, UI_S, make_stream               # noqa: E402
 
 CASES  = ROOT / "tests" / "cases"
 BIAS_A = 2e-3
@@ -216,6 +217,115 @@ def test_crossing_offsets_known_answer():
 
 
 # ---------------------------------------------------------------- inputs
+
+# ---------------------------------------------------------------- drain terms
+
+@pytest.mark.parametrize("laser, expected", [(9e-3, 8e-3 + 0.003 * 20 * 1e-3), (11e-3, 8e-3 - 0.003 * 20 * 1e-3)])
+def test_drain_current_known_answer(laser, expected):
+    # 8 mA in the table, 3 mS of drain conductance and 20 ohm: the cathode
+    # 1 mA behind its settled current adds 60 uA, 1 mA ahead takes it away.
+    switch = model.Switch([0.0, 0.5, 1.0], [0.0, 8e-3, 8e-3])
+    params = replace(sharp_parameters(), switch_p=switch, drain=model.Drain([0.0, 1.0, 2.0], [0.003] * 3))
+    channel, drain = model.drain_current(params, 0.8, 0.8, laser, 1e-12)
+    assert channel == pytest.approx(expected)
+    assert drain == channel
+
+
+def test_drain_current_charge_term_known_answer():
+    params = replace(sharp_parameters(), drain_charge_f=0.3e-12)
+    channel, rising = model.drain_current(params, 0.55, 0.54, 10e-3, 1e-12)
+    _, falling = model.drain_current(params, 0.54, 0.55, 10e-3, 1e-12)
+    assert channel - rising == pytest.approx(0.3e-12 * 0.01 / 1e-12)
+    assert falling - params.switch_p.current(0.54) == pytest.approx(0.3e-12 * 0.01 / 1e-12)
+
+
+def test_drain_conductance_leaves_settled_levels():
+    stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+    plain = sharp_parameters()
+    drain = replace(plain, drain=model.Drain([-2.0, 0.0, 2.0], [0.01, 0.02, 0.03]))
+    assert edges(model_wave(drain, stream), stream)[0].step == pytest.approx(
+        edges(model_wave(plain, stream), stream)[0].step, rel=1e-4)
+
+
+def test_drain_charge_moves_the_gate_swing_known_answer():
+    # The laser current loses C times the swing of vgs on a rise and gains
+    # it back on a fall, through the pole's unit gain.
+    plain = sharp_parameters()
+    charged = replace(plain, drain_charge_f=0.2e-12)
+    bits = [0] * 6 + [1] * 6 + [0] * 6
+    times, base = model.simulate(plain, [bits])
+    _, moved = model.simulate(charged, [bits])
+    high = float(model.settled_node(plain, np.array([1.5]), np.array([0.5]))[0])
+    low = float(model.settled_node(plain, np.array([0.5]), np.array([1.5]))[0])
+    swing = (1.5 - high) - (0.5 - low)
+    step = times[1] - times[0]
+    rise = (times > 3 * UI_S) & (times < 9 * UI_S)
+    fall = (times > 9 * UI_S) & (times < 15 * UI_S)
+    lost = np.sum(moved[rise, 0] - base[rise, 0]) * step
+    gained = np.sum(moved[fall, 0] - base[fall, 0]) * step
+    assert lost == pytest.approx(-0.2e-12 * swing, rel=0.03)
+    assert gained == pytest.approx(0.2e-12 * swing, rel=0.03)
+
+
+def test_drain_table_known_answer():
+    vgs = np.linspace(0.2, 0.7, 11)
+    first = model.drain_table(vgs, 1e-2 * vgs + 3e-3 * 1.40, np.full(11, 1.40),
+                              vgs[::-1], (1e-2 * vgs + 3e-3 * 1.50)[::-1], np.full(11, 1.50))
+    assert first.at(0.45) == pytest.approx(3e-3)
+    assert np.all(first.conductance_s == pytest.approx(3e-3))
+
+
+def test_drain_table_clips_noise_below_zero():
+    vgs = np.linspace(0.2, 0.7, 11)
+    noise = np.where(vgs < 0.3, -1e-9, 0.0)
+    found = model.drain_table(vgs, 1e-2 * vgs, np.full(11, 1.4), vgs, 1e-2 * vgs + noise, np.full(11, 1.5))
+    assert found.at(0.2) == 0.0
+
+
+@pytest.mark.parametrize("shifted_cathode", [1.4, float("nan")])
+def test_drain_table_refuses_garbled_sweeps(shifted_cathode):
+    vgs = np.linspace(0.2, 0.7, 11)
+    with pytest.raises(model.ModelError):
+        model.drain_table(vgs, 1e-2 * vgs, np.full(11, 1.4), vgs, 1e-2 * vgs, np.full(11, shifted_cathode))
+
+
+def test_drain_table_refuses_sweeps_that_do_not_overlap():
+    vgs = np.linspace(0.2, 0.4, 5)
+    with pytest.raises(model.ModelError):
+        model.drain_table(vgs, vgs, np.full(5, 1.4), vgs + 0.3, vgs, np.full(5, 1.5))
+
+
+def test_drain_charge_known_answer():
+    frequency = np.logspace(9, 10, 11)
+    admittance = 0.08 - 2j * math.pi * frequency * 0.3e-12
+    assert model.drain_charge(frequency, admittance, (1e9, 5e9)) == pytest.approx(0.3e-12)
+
+
+@pytest.mark.parametrize("admittance", [
+    lambda f: 0.08 + 2j * math.pi * f * 0.3e-12,
+    lambda f: -0.08 - 2j * math.pi * f * 0.3e-12,
+    lambda f: np.full(f.shape, np.nan + 0j),
+])
+def test_drain_charge_refuses_a_wrong_sign_or_garbled_input(admittance):
+    frequency = np.logspace(9, 10, 11)
+    with pytest.raises(model.ModelError):
+        model.drain_charge(frequency, admittance(frequency), (1e9, 5e9))
+
+
+def test_drain_charge_needs_points_in_band():
+    frequency = np.logspace(10, 11, 5)
+    with pytest.raises(model.ModelError):
+        model.drain_charge(frequency, 0.08 - 1j * frequency * 1e-12, (1e9, 5e9))
+
+
+def test_parameters_refuse_a_negative_drain_charge():
+    with pytest.raises(model.ModelError):
+        replace(sharp_parameters(), drain_charge_f=-1e-13)
+
+
+def test_laser_resistance_from_the_laser_model():
+    assert laser_ohm() == pytest.approx(20.0)
+
 
 def test_simulate_refuses_bad_records():
     params = sharp_parameters()
