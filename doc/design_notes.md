@@ -603,3 +603,102 @@ length costs the fall far more than it gains, because the followers drive
 the larger gate. The anode effect also shrinks more slowly than the
 switch's sweep, so part of it is not node A's drain-induced shift. The
 product keeps 0.2 um, and the anode budget stands unmet at ff with -1.68%.
+
+## 33. The switch-gate fall was slewed by the follower sinks (review findings H2, H3)
+
+**Failed.** With the 0.2 um switch the gates fell in 209 ps and rose in
+156 ps at ss_hot, and the laser current fell in 147.4 ps against the
+specification's 150 ps (corner bench, extracted core). The model's PRBS7
+jitter was 32.8 ps there (model bench).
+
+**Cause.** Two things, found in turn. A core-alone run at tt (ideal gate
+ramps from 0.898 to 1.145 V, VGT, VH and VL held, run outside the project)
+showed what the fall waits on. With 60 ps ramps the extracted core rises
+in 33.5 ps and falls in 77.7 ps, and with 20 ps ramps in 31.5 and 50.9 ps.
+Node A gives up about 70 fC before its 58 mV dip and takes it back after,
+but only about 9 fC of that is node A's own capacitance. The rest is the
+switches' gate-source charge, about 0.85 pF of gate a side, so the fall
+follows the gate edges once they are fast. Probed at a falling edge at
+ss_hot, the follower's current fell to 0.32 mA while its 2 mA sink stayed
+constant, so the sink slewed the gate. The capacitor-driven sinks of
+section 16 were no faster because the followers there never came near
+cut-off (4.28 to 2.17 mA).
+
+**Fix.** A 4 mA tail is steered onto the follower that must fall, by an lvt
+pair (40 um) whose gates come from small edge followers (40 um, 0.4 mA) on
+the predriver outputs, so the pair switches ahead of the main followers and
+no loop closes around them. The fixed sinks are 1.5 mA. The predriver runs
+4.5 mA into 40 ohm, and the gate damping is 20 ohm. Every device is copied
+at a tenth into the VH and VL replicas, whose levels stay within 0.2 to
+3.1 mV of the gates' own (tt, ss_cold and ff_cold). The table gives the
+corner bench before and after (extracted core).
+
+| Corner | Rise / fall (ps), before | Rise / fall (ps), after | Overshoot (%), after | Gate rise / fall (ps), after |
+|---|---|---|---|---|
+| tt | 84.4 / 129.3 | 61.6 / 99.2 | 4.78 | 107.4 / 95.7 |
+| ss_cold | 74.9 / 121.2 | 59.1 / 99.0 | 5.57 | 111.9 / 97.9 |
+| ss_hot | 94.7 / 147.4 | 72.9 / 115.5 | 5.24 | 125.7 / 116.7 |
+| ff_cold | 77.9 / 114.1 | 56.6 / 87.5 | 3.34 | 95.9 / 82.2 |
+| ff_low_anode | 79.4 / 111.6 | 57.4 / 86.8 | 3.43 | 97.4 / 84.0 |
+
+The typical supply current rose to 16.03 mA (typ bench), against the
+16 mA design target and the specification's 18 mA.
+
+**Attempts at the budgets left short.** The gate edges (90 ps at ss_hot),
+the fall (100 ps at ss_hot) and the jitter (20 ps) were each run three
+ways. Attempts 1 and 2 ran as scratch copies of the corner deck without
+the sign-off's ngspice settings (section 35), so they compare only with
+each other.
+
+| Attempt | Gate rise / fall at ss_hot (ps) | Laser fall at ss_hot (ps) | Cost |
+|---|---|---|---|
+| 1. Sinks steered by the opposite follower's output, 37 ohm | 158 / 154 | | |
+| 2. Edge-follower drive, 50 ohm predriver, 10 ohm damping | 108 / 104 | | overshoot 8.5% |
+| 3. The product at 10 ohm damping (corner bench) | 109.1 / 104.5 | 110.5 | overshoot 6.87% at ss_hot, 7.34% at ss_cold |
+| The product at 15 ohm damping | | 112.9 | overshoot 6.77% at ss_low_core_high_anode, model rise 16.1% off at ff_cold (before section 34) |
+
+Less damping rings the gates into the overshoot budget before it brings
+the gate edges to 90 ps, so 20 ohm is kept. Best figures: gate edges
+109.1 / 104.5 ps and fall 110.5 ps (attempt 3); the product's are in the
+table above.
+
+## 34. The model ran slow on the rise and fast on the fall
+
+**Failed.** With the faster gates the model's rise was 14.5 to 14.9%
+longer than the transistors' at ss_cold, ff_cold and ff_low_anode, against
+the specification's 15%, and its fall 13% shorter (model bench). At 15 ohm
+of gate damping it crossed 15%.
+
+**Cause.** The drain's share of the switch's channel charge. The switch
+table holds each point at DC, so it carries no current for the charge that
+the drain gives up as the switch turns on and takes back as it turns off.
+Driven by the transistors' own gate and node A waveforms, the table still
+gave 64.1 ps against the transistors' 56.8 ps (ff_cold). A least-squares
+fit of the drain current that the cathode pole implies, less the table,
+against the time derivatives of the nodes left 0.27 pF times d(vgs)/dt
+(93% of the variance explained), so the foot of the rise is held back by
+that charge and the upper part catches up, and the fall keeps a tail.
+
+**Fix.** The model bench measures the laser-side drain's transadmittance
+at the crossing with node A and the cathode held by 1 F at AC (0.30 pF at
+ff_cold, 0.29 pF at ss_cold), and the model subtracts that capacitance
+times d(vgs)/dt from the drain current. A second switch sweep with the
+anode 0.1 V higher gives the drain conductance (3.0 mS at ff_cold), and
+the model adds the current that it gains while the cathode lags its
+settled level. The conductance alone moved the rise error by 0.6 points.
+The rise error is now 4.7% at ff_cold and 3.9% at ss_cold, and the fall
+agrees within 1% there (model bench, extracted core). The follower fault
+still makes the model's rise 234.8 ps at tt (model bench on a patched
+copy).
+
+## 35. Scratch decks need the sign-off's ngspice settings
+
+**Failed.** A copy of the corner deck run without the `.spiceinit` that
+`signoff sim` writes gave 5.70% overshoot at tt where the sign-off run gave
+6.45% (extracted core). The predriver's figures differed and the core's
+did not.
+
+**Cause.** The `.spiceinit` sets `ngbehavior=hsa`, which changes how the
+kit's models are read.
+
+**Fix.** Scratch runs copy that `.spiceinit` beside the deck.
