@@ -311,6 +311,27 @@ netlists.
        -1.68% at ff against a 1.5% budget, and longer switches cost the
        fall (design notes, section 32).
      - imod_trimmed at ff_low_anode; drift bench at every corner
+   * - H2
+     - At ss_hot the switch gates move in 127 ps up and 163 ps down, with
+       long tails, so the high level depends on the pattern and the
+       model's PRBS7 jitter is 27.3 ps.
+     - costs jitter and margin
+     - The followers' 2 mA sinks slewed the fall. A 4 mA tail steered
+       onto the falling follower by a pair driven from edge followers,
+       the predriver at 4.5 mA into 40 ohm, 20 ohm damping. Gates 125.7 /
+       116.7 ps at ss_hot with the longer switch of H1, against a 90 ps
+       budget, which three attempts did not reach without breaking the
+       overshoot budget (design notes, section 33).
+     - corner bench gate_rise_ps and gate_fall_ps; model dj_ps
+   * - H3
+     - The core alone with ideal 60 ps gate ramps falls in 66 ps and
+       rises in 32 ps, and the fall does not shorten with gate swing.
+     - limits every edge repair
+     - The charge is the switches' own gate-source charge, not node A's
+       capacitance, so the fall follows the gate edges (20 ps ramps give
+       50.9 ps on the extracted core). Mended through H2 (design notes,
+       section 33).
+     - core-alone step runs, outside the project; corner bench fall_ps
    * - P1
      - A cascode on the switch leaves its drain near 0.55 V at ss_cold
        with a 2.85 V anode and the tail margin near 65 mV, and slows the
