@@ -21,14 +21,18 @@ of `signoff run signoff/sortail.toml` made by `.ci/run` for this release.
 
 ## 1. Design
 
-The signal path has three blocks. A resistor-loaded CML predriver (69 ohm
-poly loads, 3.6 mA tail) takes the 0.4 V data input. Two nfet_01v8_lvt
-source followers in isolated p-wells (320 um, 2 mA each, body on source)
-shift its outputs down to the switch gates GP and GN through 37 ohm damping
-resistors. The switch (400 um, L = 0.15 um) steers the tail current between
-the laser cathode OUT and the off side OUTB, which returns to VDD through a
+The signal path has three blocks. A resistor-loaded CML predriver (40 ohm
+poly loads, 4.5 mA tail) takes the 0.4 V data input. Two nfet_01v8_lvt
+source followers in isolated p-wells (320 um, body on source) shift its
+outputs down to the switch gates GP and GN through 20 ohm damping
+resistors. Each follower has a fixed 1.5 mA sink, and a 4 mA tail is
+steered onto the follower that must fall by an lvt pair driven from small
+edge followers on the predriver outputs, so the gates fall as fast as they
+rise. The switch (520 um, L = 0.2 um) steers the tail current between the
+laser cathode OUT and the off side OUTB, which returns to VDD through a
 20 ohm poly resistor inside the macro, so no 1.8 V device sees more than
-the core supply.
+the core supply. Its length keeps the cathode's level out of the
+modulation current (section 6).
 
 The tail is 20 identical units (70 um x 0.35 um), each with its own divider
 of res_high_po (10.7 kohm from VGT to the tail gate TG, 32.1 kohm from TG to
