@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from .patterns import PATTERN_DIR, PatternError, read_stream
+from .supply import DATA, supply_figures
 from .waveform import (LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE, GATE_N, GATE_P,
                        WaveformError, bit_errors, edge_times_ps, idd_ma, imod_ma,
                        judged_span, measure_levels, overshoot_pct, read_waveform, tail_dip)
@@ -24,12 +25,13 @@ BENCHES = {
     "typ":    ("prbs7",    (LASER, SUPPLY, OFF_SIDE)),
     "corner": ("corner32", (LASER, TAIL_GATE, GATE_P, GATE_N)),
     "sense":  ("sense32",  (LASER, SENSE)),
+    "supply": (None,       (LASER, DATA)),
 }
 
 # Register state each bench must end in, read from the buffer outputs. A
 # d_cosim model that failed to load leaves them mid-rail with no error, so
 # no figure is printed unless they hold this code.
-REGISTER = {"typ": (0, 18), "corner": (0, 18), "sense": (1, 18)}
+REGISTER = {"typ": (0, 18), "corner": (0, 18), "sense": (1, 18), "supply": (0, 18)}
 TRIM_COLUMNS = ("v_trim4", "v_trim3", "v_trim2", "v_trim1", "v_trim0")
 TEST_COLUMN  = "v_test"
 SUPPLY_COLUMN = "v_vdd"
@@ -55,6 +57,9 @@ def register_state(wave):
 # ---------------------------------------------------------------- figures
 
 def figures(bench, wave, stream):
+    if bench == "supply":
+        return supply_figures(wave)
+
     levels = measure_levels(wave, stream)
     found = {}
 
@@ -96,7 +101,7 @@ def run(bench, environment=None):
         raise PostError(f"{RUN_DIR} {folder!r} is not a folder")
 
     pattern, columns = BENCHES[bench]
-    stream = read_stream(PATTERN_DIR / f"{pattern}.json")
+    stream = read_stream(PATTERN_DIR / f"{pattern}.json") if pattern else None
     columns = columns + (SUPPLY_COLUMN, TEST_COLUMN) + TRIM_COLUMNS
     wave = read_waveform(Path(folder) / WAVE_FILE, required=columns)
     state = register_state(wave)

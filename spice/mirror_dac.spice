@@ -5,13 +5,28 @@
 .subckt mirror_dac VDD VSS IREF BUFIN VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * ---------------------------------------------------------------- pin reference
-* 12 k over 38 k puts PINREF at 0.76 VDD (1.30 to 1.44 V), near the main
-* switch's drain at vlaser - 1.6 V, so the bias replica's drain sits where the
-* main switch's does and the reference source keeps its headroom. Nothing in
-* the amplifier is biased from VBN, because VBN bounces when the data starts
-* and a reference taken from it moved the pin by up to 40 mV.
-XRREFT PINREF VDD    VSS  sky130_fd_pr__res_high_po w=0.35 l=11.94
-XRREFB PINREF VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=39.9
+* PINREF must not follow VDD, because the bias replica's drain sits on it
+* while the main switch's drain, the cathode, does not move with VDD. It is
+* an nfet Vgs multiplied by 1 + 36/107 and fed from a mirror of IBIAS, so it
+* sits at 1.25 to 1.39 V over the locked corners, between the cathode's
+* on-levels of 1.25 and 1.55 V, and moves about 2.5 mV for 50 mV of VDD.
+* The 40 k filter on the mirror's gate keeps the data's kicks on VBN out.
+XRF    VBN    VBNF   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
+XCF    VBNF   VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 20 uA, at L = 2 for a small drain-voltage coefficient
+XPS    PRD    VBNF   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5 l=2
++      ad=1.45 as=1.45 pd=10.6 ps=10.6
+* pfet mirror, 16 um x 2 um so that XPO keeps 0.3 V of Vsd at 1.71 V
+XPD    PRD    PRD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16 l=2
++      ad=4.64 as=4.64 pd=32.6 ps=32.6
+XPO    PINREF PRD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16 l=2
++      ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Vgs multiplier. 2 um x 4 um at about 10 uA sits near the zero-temperature
+* point of nfet_01v8, so PINREF drifts only about 0.3 mV/K.
+XZ     PINREF ZG     VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=4
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRZT   PINREF ZG     VSS  sky130_fd_pr__res_high_po w=0.35 l=36
+XRZB   ZG     VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=107
 * holds PINREF still against the pair's gate coupling
 XCREF  PINREF VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
