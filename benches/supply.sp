@@ -52,7 +52,7 @@ set wr_vecnames
 set numdgt=12
 save i(v.xlas.vlsense) v(vdd) v(dinp) v(dinn) v(test)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xdut.vgt) v(iref) v(xdut.xmir.pinref) v(xdut.xmir.bufg)
++ v(xdut.vgt) v(iref) v(xdut.xmir.pinref)
 * Only settled levels count away from the steps, so the step may grow to
 * 25 ps there. The supply ramps are breakpoints, which forces fine steps.
 tran 2p 230n 0 25p
@@ -69,8 +69,7 @@ let v_trim0 = v(trim0)
 let v_vgt = v(xdut.vgt)
 let v_iref = v(iref)
 let v_pinref = v(xdut.xmir.pinref)
-let v_bufg = v(xdut.xmir.bufg)
 wrdata wave.txt v_vdd v_data v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser
-+ v_vgt v_iref v_pinref v_bufg
++ v_vgt v_iref v_pinref
 .endc
 .end

@@ -7,9 +7,10 @@
 * ---------------------------------------------------------------- pin reference
 * PINREF must not follow VDD, because the bias replica's drain sits on it
 * while the main switch's drain, the cathode, does not move with VDD. It is
-* an nfet Vgs multiplied by 1 + 36/107 and fed from a mirror of IBIAS, so it
-* sits at 1.25 to 1.39 V over the locked corners, between the cathode's
-* on-levels of 1.25 and 1.55 V, and moves about 2.5 mV for 50 mV of VDD.
+* an nfet Vgs multiplied by 1 + 36/107 and fed from a mirror of IBIAS. It
+* sits at 1.275 to 1.393 V over the locked corners, within the cathode's
+* on-levels of 1.25 to 1.55 V, and moves 0.8 to 4.2 mV for 50 mV of VDD
+* (supply bench).
 * The 40 k filter on the mirror's gate keeps the data's kicks on VBN out.
 XRF    VBN    VBNF   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
 XCF    VBNF   VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -35,13 +36,18 @@ XCREF  PINREF VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * buffer, so the pin no longer sits one follower drop above VGT. The gate of
 * XNA is the port BUFIN, tied to IREF at the top level, so that the loop
 * bench can break the loop there.
-* 40 um at about 165 uA each, a gain of about 3 into the loads
+* 40 um each. The gain into the loads is about 2 at tt and ss and 1.3 at
+* ff, read from the pin's move of 24 and 38 mV for 50 mV of VDD (supply
+* bench).
 XNA    PAIRD  BUFIN  PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
 +      ad=11.6 as=11.6 pd=80.6 ps=80.6
 XNB    BUFG   PINREF PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
 +      ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 2 k tail, 330 uA at tt
-XRT    PAIRS  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=5
+* 1.75 k tail. PINREF no longer rises with VDD at ff, where BUFG sits
+* lowest, and 2 k left XNA nearly off there (supply bench, ff_cold: 20%
+* below 20 ns after the step). Less than 1.75 k costs the IREF pin its
+* 250 mV of headroom at ss.
+XRT    PAIRS  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=4.3
 * 2.7 k loads let BUFG fall about 0.9 V below VDD, which the buffer needs at
 * ff_cold, and keep the pole of BUFG, which carries the buffer's gate, well
 * above the loop's crossover.
