@@ -4,26 +4,60 @@
 
 .subckt mirror_dac VDD VSS IREF BUFIN VBN VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
+* Every level in this cell that reaches VGT or the IREF pin is referenced to
+* VSS. The pfet sources are cascoded and their gates ride on VDD, so a step
+* of VDD leaves their currents unchanged. The one intended path from VDD is
+* the feed-forward (XRC, XCFF).
+
+* ---------------------------------------------------------------- bias
+* 40 k and 1.8 pF keep the kicks on VBN out of the bias. A code change
+* kicks VBN by 12 mV, and with 0.2 pF the current then sagged 1.3% 35 ns
+* later, against 0.28% with 1.8 pF (scratch deck of a code step from 0 to
+* 18, tt, extracted core).
+XRF    VBN    VBNF   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
+XCF    VBNF   VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 40 uA for the pfet bias, at L = 2 for a small drain coefficient
+XBS    BSC    VBNF   VSS  VSS  sky130_fd_pr__nfet_01v8  w=10 l=2
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Cascode with its gate on ZG, near 1 V and still. 20 um keeps XBS above
+* 0.3 V of Vds at ss, -20 C.
+XBSC   VCP    ZG     BSC  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pfet gate bias VBP, 2.5 uA/um, the density of the sources it sets
+XBD    VBP    VBP    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1
++      ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 6.5 k puts VCP 0.26 to 0.33 V below VBP, the Vsd left to XPA and XPB
+XRCAS  VBP    VCP    VSS  sky130_fd_pr__res_high_po w=1 l=20
+* Both gate lines follow VDD through 0.2 pF each, so that the sources and
+* cascodes keep their current through a fast step.
+XCBP   VBP    VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCCP   VCP    VDD    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * ---------------------------------------------------------------- pin reference
 * PINREF must not follow VDD, because the bias replica's drain sits on it
 * while the main switch's drain, the cathode, does not move with VDD. It is
-* an nfet Vgs multiplied by 1 + 36/107 and fed from a mirror of IBIAS. It
-* sits at 1.275 to 1.393 V over the locked corners, within the cathode's
-* on-levels of 1.25 to 1.55 V, and moves 0.8 to 4.2 mV for 50 mV of VDD
-* (supply bench).
-* The 40 k filter on the mirror's gate keeps the data's kicks on VBN out.
-XRF    VBN    VBNF   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XCF    VBNF   VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 20 uA, at L = 2 for a small drain-voltage coefficient
-XPS    PRD    VBNF   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5 l=2
-+      ad=1.45 as=1.45 pd=10.6 ps=10.6
-* pfet mirror, 16 um x 2 um so that XPO keeps 0.3 V of Vsd at 1.71 V
-XPD    PRD    PRD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16 l=2
-+      ad=4.64 as=4.64 pd=32.6 ps=32.6
-XPO    PINREF PRD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16 l=2
-+      ad=4.64 as=4.64 pd=32.6 ps=32.6
+* an nfet Vgs multiplied by 1 + 36/107, fed with 20 uA from a cascoded pfet
+* source. The multiplier's output resistance is near 20 kohm, so the feed
+* current must hold within about 0.1% over the step.
+* 20 uA, at L = 2 for a small drain coefficient
+XPS    PSC    VBNF   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5 l=2
++      ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Native cascode of XPS on XPS's own gate line, so that PINREF starts from
+* VBN alone. Its Vgs near 0.2 V leaves XPS 0.6 V of Vds.
+XPSC   PCG    VBNF   PSC  VSS  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.6
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XPD, XPO and XPOC are alike, 128 um x 2 um at 0.16 uA/um, in weak
+* inversion so that XPO and XPOC each saturate with about 0.15 V. XRPC
+* drops 0.2 V under XPD, which is XPO's Vsd, and XPOC keeps the rest.
+XPD    PRD    PRD    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=128 l=2 nf=8
++      ad=18.6 as=23.2 pd=130.3 ps=162.9
+XRPC   PRD    PCG    VSS  sky130_fd_pr__res_high_po w=1 l=26
+XPO    POC    PRD    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=128 l=2 nf=8
++      ad=18.6 as=23.2 pd=130.3 ps=162.9
+XPOC   PINREF PCG    POC  VDD  sky130_fd_pr__pfet_01v8_lvt  w=128 l=2 nf=8
++      ad=18.6 as=23.2 pd=130.3 ps=162.9
 * Vgs multiplier. 2 um x 4 um at about 10 uA sits near the zero-temperature
-* point of nfet_01v8, so PINREF drifts only about 0.3 mV/K.
+* point of nfet_01v8.
 XZ     PINREF ZG     VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=4
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRZT   PINREF ZG     VSS  sky130_fd_pr__res_high_po w=0.35 l=36
@@ -32,48 +66,87 @@ XRZB   ZG     VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=107
 XCREF  PINREF VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- pin amplifier
-* The IREF pin is compared with PINREF and the difference drives the VGT
-* buffer, so the pin no longer sits one follower drop above VGT. The gate of
-* XNA is the port BUFIN, tied to IREF at the top level, so that the loop
-* bench can break the loop there.
-* 40 um each. The gain into the loads is about 2 at tt and ss and 1.3 at
-* ff, read from the pin's move of 24 and 38 mV for 50 mV of VDD (supply
-* bench).
-XNA    PAIRD  BUFIN  PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
-+      ad=11.6 as=11.6 pd=80.6 ps=80.6
-XNB    BUFG   PINREF PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
-+      ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 1.75 k tail. PINREF no longer rises with VDD at ff, where BUFG sits
-* lowest, and 2 k left XNA nearly off there (supply bench, ff_cold: 20%
-* below 20 ns after the step). Less than 1.75 k costs the IREF pin its
-* 250 mV of headroom at ss.
+* Folded cascode with an nfet mirror, so its output current into BUFG is the
+* pair's difference alone and neither the pfet sources nor VDD set it. XRL
+* returns BUFG to the mirror's own node OA, which sets the gain (about 3.4
+* with the pair) and the DC level, both referenced to VSS. The gate of XNA
+* is the port BUFIN, tied to IREF at the top level, so that the loop bench
+* can break the loop there.
+* 40 um each at about 160 uA, the gain of the first pass
+XNA    FA     BUFIN  PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
++      ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNB    FB     PINREF PAIRS VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5
++      ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1.75 k tail, about 330 uA
 XRT    PAIRS  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=4.3
-* 2.7 k loads let BUFG fall about 0.9 V below VDD, which the buffer needs at
-* ff_cold, and keep the pole of BUFG, which carries the buffer's gate, well
-* above the loop's crossover.
-XRA    VDD    PAIRD  VSS  sky130_fd_pr__res_high_po w=1 l=7.08
-XRB    VDD    BUFG   VSS  sky130_fd_pr__res_high_po w=1 l=7.08
+* 450 uA, more than the whole tail, so that XCA never cuts off
+XPA    FA     VBP    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=180 l=1 nf=12
++      ad=26.1 as=30.4 pd=183.5 ps=214.1
+* XPA's current plus the DC part of the feed-forward current in XRC
+XPB    FB     VBP    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=280 l=1 nf=18
++      ad=40.6 as=45.1 pd=285.2 ps=316.9
+* cascodes, 100 um so that XCB keeps 0.3 V at ss, -20 C with BUFG at 1.1 V
+XCA    OA     VCP    FA   VDD  sky130_fd_pr__pfet_01v8_lvt  w=100 l=0.5 nf=10
++      ad=14.5 as=17.4 pd=102.9 ps=123.5
+XCB    BUFG   VCP    FB   VDD  sky130_fd_pr__pfet_01v8_lvt  w=100 l=0.5 nf=10
++      ad=14.5 as=17.4 pd=102.9 ps=123.5
+* Mirror, 30 um x 1 um at about 500 uA. The Vgs near 0.95 V puts OA, and so
+* BUFG, near the level that the native buffer needs.
+XMA    OA     OA     VSS  VSS  sky130_fd_pr__nfet_01v8  w=30 l=1 nf=2
++      ad=4.35 as=8.7 pd=30.58 ps=61.16
+XMB    BUFG   MBG    VSS  VSS  sky130_fd_pr__nfet_01v8  w=30 l=1 nf=2
++      ad=4.35 as=8.7 pd=30.58 ps=61.16
+* 1 k between the mirror gates, so that XCFF's kick lands on XMB alone
+XRG    OA     MBG    VSS  sky130_fd_pr__res_high_po w=1 l=3
+* 2.8 k load, the first pass's value, which keeps the pole of BUFG well
+* above the loop's crossover
+XRL    BUFG   OA     VSS  sky130_fd_pr__res_high_po w=1 l=8.6
+
+* ---------------------------------------------------------------- feed-forward of VDD
+* The switch gates' high level follows VDD, so node A rises about 44 mV for
+* 50 mV of VDD and the divider passes a quarter of that to the tail gate.
+* VGT must fall about a third of A's rise to hold the tail current. XRC
+* feeds a current proportional to VDD into OA, which XMB mirrors out of
+* BUFG, and XCFF adds a kick on XMB's gate during a fast step, because BUFG
+* and the buffer cannot react within the step otherwise.
+* 3.6 k. VGT falls 16 mV for 50 mV of VDD while the pin moves 3 mV and the
+* current 0.06% (scratch DC sweep, four corners, extracted core).
+XRC    VDD    OA     VSS  sky130_fd_pr__res_high_po w=1 l=11
+* 0.2 pF. 12 um square undershot by 8% 2 ns after the step, 10 um by 3.6%,
+* at the same peak (scratch deck of the supply step, ss_hot, extracted core).
+XCFF   VDD    MBG    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---------------------------------------------------------------- VGT buffer
-* Body on the source in its own p-well, 200 um wide at about 4 uA/um. It
-* supplies every divider's DC current and the sink lets it absorb a reversed
-* one.
-XBUF   VDD  BUFG VGT VGT  sky130_fd_pr__nfet_01v8_lvt  w=200 l=0.5 nf=10
-+      ad=29 as=32 pd=220 ps=242
-* p-well junction, 300 um2 as a fixed 100 fF, as in level_shift
-CDWB   VGT  VDD  100f
-XSB    VGT  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
+* Native nfet, Vgs 0.14 to 0.26 V at 0.6 to 0.85 mA, so that BUFG sits low
+* enough for the folded cascode at ss, -20 C. Its body is the substrate, so
+* no p-well junction couples VDD into VGT. L = 0.6 um, because the 0.5 um
+* bin's threshold differs by 0.25 V.
+XBUF   VDD    BUFG   VGT  VSS  sky130_fd_pr__nfet_03v3_nvt  w=200 l=0.6 nf=10
++      ad=29 as=34.8 pd=202.9 ps=243.5
+* 500 uA sink, so that the buffer also absorbs a reversed divider current
+XSB    VGT    VBN    VSS  VSS  sky130_fd_pr__nfet_01v8  w=50 l=0.5 nf=5
 +      ad=7.25 as=8.7 pd=60 ps=72
 
 * ---------------------------------------------------------------- loop capacitors
-* CX sets the dominant pole at the bias replica's drain (IREF), 36 pF with
-* the amplifier's gain of about 3. 45 ohm of poly in series with it puts a
-* zero near 100 MHz, which lifts the margin at ff with res high from 59 to
-* 82 degrees (loop bench, crossing corner). CVGT holds VGT still while the
-* dividers carry the dip.
-XCX    IREF CXZ  sky130_fd_pr__cap_mim_m3_1 w=135 l=135
-XRZ    CXZ  VSS  sky130_fd_pr__res_generic_po w=10 l=9
-XCVGT  VGT  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* CX sets the dominant pole at the bias replica's drain (IREF), 36 pF in
+* twelve MIM units of 39 um square, because KLayout's capm.6 allows at most
+* 40 um a unit. 45 ohm of poly in series with it puts a zero near 100 MHz,
+* which lifts the margin at ff with res high. CVGT holds VGT still while
+* the dividers carry the dip.
+XCX1   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX2   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX3   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX4   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX5   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX6   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX7   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX8   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX9   IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX10  IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX11  IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCX12  IREF   CXZ    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XRZ    CXZ    VSS    sky130_fd_pr__res_generic_po w=10 l=9
+XCVGT  VGT    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- trim DAC
 * Binary weights of one unit sink of 5.5 uA on VBN. The unit is four

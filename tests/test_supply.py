@@ -214,3 +214,18 @@ def test_post_supply_fails_on_missing_data_column(tmp_path, monkeypatch, capsys)
     assert post.main(["supply"]) != 0
     captured = capsys.readouterr()
     assert captured.out == "" and "v_data" in captured.err
+
+
+def test_post_supply_fails_on_garbled_row(tmp_path, monkeypatch, capsys):
+    grid = times()
+    columns = {"v_vdd": supply(grid), "v_data": data(grid), "i_laser": laser(grid),
+               **register_columns(grid)}
+    write_wave(tmp_path, grid, columns)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["supply"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "wave.txt" in captured.err
