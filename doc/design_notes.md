@@ -702,3 +702,94 @@ did not.
 kit's models are read.
 
 **Fix.** Scratch runs copy that `.spiceinit` beside the deck.
+
+## 36. A supply step moved the current by a third (review findings H5, P5)
+
+**Failed.** A 50 mV step of VDD in 100 ps with the laser on moved the
+modulation current 31.6% at once at tt and 35.7% at ss_cold, and 9 to 10%
+was still left 20 ns later (supply bench, extracted core, first circuit's
+mirror).
+
+**Cause.** Three couplings, found in turn. The pin amplifier's loads
+returned BUFG to VDD, and the VGT buffer followed BUFG within about 1 ns,
+so VGT jumped with the supply. PINREF was 0.76 VDD behind an 18 ns RC, so
+it crept 37.5 mV after each step, and the pin had to follow it by charging
+the 36 pF at the pin. And the switch gates' high level follows VDD through
+the predriver loads and the followers, so node A rises about 44 mV per
+50 mV, and the divider passes a quarter of that to the tail at once.
+
+**Fix.** PINREF is an nfet Vgs multiplier fed from a cascoded,
+weak-inversion copy of IBIAS (0.3 to 1.4 mV per 50 mV of VDD), filtered
+from VBN by 40 k and a 30 um MIM. The pin amplifier's pair folds into
+cascoded lvt pfet sources and an nfet mirror, and BUFG returns through
+2.8 k to the mirror node, so BUFG and VGT are referenced to VSS. A native
+nfet_03v3_nvt buffer (Vgs 0.14 to 0.26 V) lets BUFG sit low enough for the
+fold at ss, -20 C, where the lvt buffer needed BUFG at 1.50 V from a
+1.71 V supply. A 3.6 k resistor from VDD into the mirror node and a 10 um
+MIM from VDD onto the mirror's output gate lower VGT by about a third of
+node A's rise, which cancels part of A's share at the tail gate. The IREF
+pin now moves 3.1 to 3.4 mV and the current 0.01 to 0.06% for 50 mV of VDD
+(DC sweeps, four corners). The fold and feed-forward cost about 1 mA of
+supply current.
+
+Failures met on the way, each mended as stated:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With PINREF fixed, the pair nearly cut off one side at ff_cold: -19.9% at 20 ns, -5.3% settled | the pair's 2 k tail at ff, where BUFG had to sit 0.65 V below VDD | 1.75 k tail |
+| With BUFG loaded to VSS, a 1% bias change moved BUFG 17 mV, and VBN's 2 mV kick at the step left a 1 to 3% wander | the fold's level set by its bias current | an nfet mirror at the fold's bottom, so the output is the pair's difference |
+| PINREF moved 2.7 to 5.5 mV per 50 mV, and the settled shift was +1.15% at ss_hot | drain coefficients of its feed devices | a cascoded weak-inversion feed |
+| Cascode gates on the mirror node made PINREF part of the loop's state | a shared bias | a native cascode on the filtered VBN for PINREF's feed, the Vgs multiplier's node for the fold |
+| A code change kicked VBN by 12 mV and left -1.3% at 35 ns | 0.2 pF of filter | 1.8 pF (30 um MIM), -0.28% |
+| A 12 um and a 16 um feed-forward capacitor undershot by 8% and 30% at 2 ns | too strong a kick | 10 um, 3.6% |
+| The single 135 um dominant-pole MIM broke the kit's 40 um rule | one unit | 12 units of 39 um |
+
+The supply bench then gives the table below (extracted core).
+
+| Corner | At once, up / back (%) | After 20 ns (%) | Settled (%) |
+|---|---|---|---|
+| tt | +14.69 / -13.70 | +0.16 | +0.25 |
+| ss_cold | +17.28 / -15.78 | +0.11 | +0.17 |
+| ss_hot | +14.14 / -13.15 | +0.14 | +0.24 |
+| ff_cold | +15.30 / -14.18 | +0.13 | +0.26 |
+| ff_low_anode | +15.39 / -14.26 | +0.08 | +0.21 |
+
+**Budget left short.** The at-once figure misses its ±15% at ss_cold and at
+ff. Three attempts, in scratch copies:
+
+| Attempt | At once, ss_cold (%) | At once, ff_cold (%) | Cost |
+|---|---|---|---|
+| 1. VGT held ideally at -0.3 of the VDD step from the step on (the floor for this block) | 16.42 / -15.04 | 14.10 | not a circuit |
+| 2. Native buffer cascoded with its gate on PINREF | 17.14 | 15.08 | loads PINREF, costs headroom |
+| 3. A stronger kick (16 um, 1.6 k) | | | undershoot of -30% at 2 ns at tt and ff_cold |
+
+The floor is node A: the speed-up capacitors pass A's share to the tail
+gate at once, while VGT reaches it only through the divider's 1.5 ns.
+With the predriver and level shifter on an unstepped supply, the same
+mirror gives 3.31% at ss_cold and 2.51% at ff_cold (scratch), so the budget
+needs a VSS-referenced rail for the switch-gate drive, a change to two
+blocks that is not made here. Best figure: 16.2% at ss_cold (supply bench
+with the gate drive of section 33).
+
+## 37. The current at a fixed code drifts past its budget at ff
+
+**Failed.** From the tester's point to ff_cold the reset code's current
+rises 3.0%, against a ±2.5% budget: 8.015 mA at the tester's point, 8.128
+mA at 1.89 V and -20 C with a 3.0 V anode and 8.257 mA with 3.15 V (drift
+bench, extracted core, the product as merged). Before the mirror of section
+36 it was 2.15%.
+
+**Cause.** Three parts. The anode alone gives -1.65% / +1.6% (section 32).
+The laser-side switch's leakage with the data low falls from 27 C to
+-20 C, so the low level falls by about 0.13 mA and the step grows about
+1.6%, and the sense replica cannot see it (review row G4). And the old
+0.76 VDD pin had taken about 0.6% off at ff, through the bias replica's
+drain, which the supply rejection of section 36 removed on purpose.
+
+**Attempts.** The first pass of section 36 (fixed PINREF, resistor loads)
+gave 3.26%, the folded amplifier with a 0.2 pF filter 2.84% and with the
+final filter 2.72%, each at ff_cold on the gate drive before section 33
+(drift bench). With that gate drive the product gives 3.02%. The trimmed
+current at ff_cold is 8.06 mA and at ff_low_anode 7.80 mA (trim bench),
+inside the specification's 7.52 to 8.48 mA, so the budget is left unmet
+with 3.02% as its figure.
