@@ -781,8 +781,10 @@ bench, extracted core, the product as merged). Before the mirror of section
 
 **Cause.** Three parts. The anode alone gives -1.65% / +1.6% (section 32).
 The laser-side switch's leakage with the data low falls from 27 C to
--20 C, so the low level falls by about 0.13 mA and the step grows about
-1.6%, and the sense replica cannot see it (review row G4). And the old
+-20 C: at a 3.0 V anode the low level falls from 2.156 to 2.076 mA while
+the high level rises only from 10.171 to 10.203 mA, so the step grows 1.0%
+through the low level alone, which the sense replica cannot see (review
+row G4; levels of the drift bench's runs at ff_cold). And the old
 0.76 VDD pin had taken about 0.6% off at ff, through the bias replica's
 drain, which the supply rejection of section 36 removed on purpose.
 
