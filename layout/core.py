@@ -20,9 +20,9 @@ TAIL_FINGERS    = 2
 TAIL_L          = 0.35
 TAIL_DUMMIES    = 1         # at each end of each tail half
 RES_W           = 0.69      # XRT*, XRB*
-RES_TOP_L       = 21.6
-RES_BOTTOM_L    = 67.0
-CAP_SIDE        = 3.6       # XCB*, square
+RES_TOP_L       = 7.97
+RES_BOTTOM_L    = 80.63
+CAP_SIDE        = 5.5       # XCB*, square
 
 # ---------------------------------------------------------------- drawing
 
@@ -558,7 +558,7 @@ def capacitors(sheet, heads, top):
     left, right = plates[("TG", -1)], plates[("TG", 1)]
     sheet.rect("met3", left[1] - 0.1, left[2], right[0] + 0.1, left[2] + 1.0)
 
-    # A top plates joined per row and block. The 3.6 um plates are large metal4,
+    # A top plates joined per row and block. The 5.5 um plates are large metal4,
     # and a row gap of 0.84 um would leave the two 0.4 um halos on the A line
     # 0.04 um apart (met4.5a), so the rows are 1.24 um apart.
     for side in (-1, 1):

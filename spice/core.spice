@@ -44,77 +44,81 @@ XT19  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15
 XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 
 * ---------------------------------------------------------------- divider
-* Each unit is 10.7 k from VGT to TG and 32.1 k from TG to A (k = 0.25),
-* 0.69 um wide so that the replica's divider adds little mismatch. An ohmic
-* divider fast enough alone would need about 60 ohm in all and 10 mA of DC
-* current on the tail gate, so a speed-up capacitor is placed across each
-* bottom resistor. With the tail's own Cgd, 3.6 um square matches the top
-* resistor's time constant, so the share of A reaching TG is 0.25 from DC to
-* 10 GHz within 1% (AC check at tt, one unit). The drawing adds 3.8 fF from
-* A to TG per unit, main and replica alike, which lifts the share above
-* 1 GHz to 0.263 on the extracted core (same check). The capacitor's top plate
-* (first terminal) is on A, so the bottom plate's substrate capacitance lands
-* on the tail gate and not on node A.
-XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT4   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT5   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT6   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT7   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT8   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT9   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT10  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT11  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT12  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT13  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT14  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT15  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT16  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT17  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT18  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT19  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRT20  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRB1   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB2   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB3   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB4   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB5   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB6   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB7   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB8   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB9   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB10  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB11  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB12  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB13  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB14  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB15  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB16  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCB1   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB2   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB3   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB4   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB5   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB6   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB7   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB8   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB9   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB10   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB11   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB12   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB13   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB14   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB15   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB16   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB17   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB18   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB19   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCB20   A    TG   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* Each unit is 4.28 k from VGT to TG and 38.5 k from TG to A, a DC share
+* of 0.10. The cathode moves node A through the on switch's drain-induced
+* barrier lowering, and the DC share sets how much of that reaches the tail
+* (drift bench). The 42.8 k in all draws about 6 uA a unit from VGT at tt,
+* and the 0.69 um width keeps the replica's divider from adding mismatch.
+* An ohmic divider fast enough alone would need about 60 ohm in all and
+* 10 mA of DC current, so a speed-up capacitor is placed across each bottom
+* resistor. It sets the share at the crossover, which deepens the tail dip
+* and shortens the fall: 5.5 um square passes 0.36 of A above 1 GHz against
+* the tail gate's capacitance (AC check at tt, one unit), and the drawing's
+* 5.5 fF from A to TG per unit lifts that to 0.37 on the extracted core. The
+* share falls back to 0.10 within about 0.9 ns at tt, (R_top // R_bot) times
+* the tail gate and the capacitor. The capacitor's top plate (first
+* terminal) is on A, so the bottom plate's substrate capacitance lands on
+* the tail gate and not on node A.
+XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT2   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT3   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT4   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT5   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT6   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT7   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT8   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT9   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT10  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT11  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT12  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT13  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT14  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT15  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT16  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT17  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT18  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT19  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRT20  VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRB1   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB2   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB3   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB4   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB5   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB6   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB7   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB8   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB9   TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB10  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB11  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB12  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB13  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB14  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB15  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB16  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB17  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB18  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB19  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XRB20  TG   A    VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XCB1   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB2   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB3   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB4   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB5   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB6   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB7   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB8   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB9   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB10   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB11   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB12   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB13   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB14   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB15   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB16   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB17   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB18   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB19   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCB20   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * ---------------------------------------------------------------- sense replica
 * One switch unit at 1/20 width with its gate on VH, one tail unit and one
@@ -127,9 +131,9 @@ XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 +      ad=3.77 as=7.54 pd=27.2 ps=54.4
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
-XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * ---------------------------------------------------------------- bias replica
 * The same units again. IREF less the DAC current enters its drain
@@ -141,8 +145,8 @@ XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 +      ad=3.77 as=7.54 pd=27.2 ps=54.4
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
-XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=21.6
-XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=67.0
-XCBB   AB   TGB  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
+XCBB   AB   TGB  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 .ends core
