@@ -104,17 +104,18 @@ XRL    BUFG   OA     VSS  sky130_fd_pr__res_high_po w=1 l=8.6
 
 * ---------------------------------------------------------------- feed-forward of VDD
 * The switch gates' high level follows VDD, so node A rises about 44 mV for
-* 50 mV of VDD and the divider passes a quarter of that to the tail gate.
-* VGT must fall about a third of A's rise to hold the tail current. XRC
+* 50 mV of VDD, and the divider passes 0.36 of that to the tail gate at once
+* and 0.10 once its capacitor has settled. XRC
 * feeds a current proportional to VDD into OA, which XMB mirrors out of
 * BUFG, and XCFF adds a kick on XMB's gate during a fast step, because BUFG
 * and the buffer cannot react within the step otherwise.
 * 3.6 k. VGT falls 16 mV for 50 mV of VDD while the pin moves 3 mV and the
 * current 0.06% (scratch DC sweep, four corners, extracted core).
 XRC    VDD    OA     VSS  sky130_fd_pr__res_high_po w=1 l=11
-* 0.2 pF. 12 um square undershot by 8% 2 ns after the step, 10 um by 3.6%,
-* at the same peak (scratch deck of the supply step, ss_hot, extracted core).
-XCFF   VDD    MBG    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.13 pF. With the divider's 0.36 share at the crossover, 10 um overshot
+* to 27% a few ns after the step at ss_cold and 8 um gave 19.6%, no worse
+* than no kick at all at tt and ff (supply bench, extracted core).
+XCFF   VDD    MBG    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ---------------------------------------------------------------- VGT buffer
 * Native nfet, Vgs 0.14 to 0.26 V at 0.6 to 0.85 mA, so that BUFG sits low
