@@ -135,6 +135,25 @@ class Tail:
 
 
 @dataclass(frozen=True)
+class Divider:
+    """Share of node A that reaches the tail gate: share_dc at DC, share_ac
+    at the crossover, and one pole of tau_s between them."""
+    share_dc: float
+    share_ac: float
+    tau_s:    float
+
+    def __post_init__(self):
+        _positive("divider DC share", self.share_dc)
+        _positive("divider share at the crossover", self.share_ac)
+        _positive("divider time constant", self.tau_s)
+        if self.share_dc >= 1 or self.share_ac >= 1:
+            raise ModelError(f"divider shares {self.share_dc}, {self.share_ac} must lie below 1")
+
+    def share(self, frequency):
+        return self.share_ac + (self.share_dc - self.share_ac) / (1 + 2j * math.pi * np.asarray(frequency) * self.tau_s)
+
+
+@dataclass(frozen=True)
 class Parameters:
     gate_p:      Gate       # laser side
     gate_n:      Gate       # off side
@@ -147,6 +166,7 @@ class Parameters:
     drain:       Drain | None = None
     laser_ohm:   float = 20.0
     drain_charge_f: float = 0.0     # laser-side drain's share of the gate charge
+    divider:     Divider | None = None
 
     def __post_init__(self):
         _positive("node capacitance", self.node_f)
@@ -257,6 +277,12 @@ def simulate(params, records, ui_s=UI_S, step_s=STEP_S, offsets=None):
     switch_n, tail = params.switch_n.current, params.tail
     output = np.empty_like(gate_p)
     last_vgs = gate_p[0] - node
+
+    # The tail follows node A through the divider: share_ac at once, and the
+    # rest of the way to share_dc as the divider's capacitor settles.
+    divider = params.divider
+    slow = node - tail.node_v
+    settle = 0.0 if divider is None else 1 - math.exp(-step_s / divider.tau_s)
     for index in range(times.size):
         vgs = gate_p[index] - node
         channel, drain = drain_current(params, vgs, last_vgs, laser, step_s)
@@ -265,8 +291,15 @@ def simulate(params, records, ui_s=UI_S, step_s=STEP_S, offsets=None):
         # cathode pole: laser capacitance, pad and drain against the 20 ohm
         laser = laser + decay * (drain + params.bias_a - laser)
         output[index] = laser
-        node = node + scale * (channel + switch_n(gate_n[index] - node)
-                               - tail.current_a - tail.conductance_s * (node - tail.node_v))
+
+        shift = node - tail.node_v
+        if divider is None:
+            tail_a = tail.current_a + tail.conductance_s * shift
+        else:
+            slow = slow + settle * (shift - slow)
+            tail_a = tail.current_a + tail.conductance_s / divider.share_dc * (
+                divider.share_ac * shift + (divider.share_dc - divider.share_ac) * slow)
+        node = node + scale * (channel + switch_n(gate_n[index] - node) - tail_a)
     return times, output
 
 
@@ -365,6 +398,41 @@ def drain_charge(frequency, admittance, band):
     if not value > 0:
         raise ModelError(f"the drain's charge share comes out as {value:.3g} F")
     return value
+
+
+def fit_divider(frequency, share, band, taus=np.logspace(-11, -8, 301)):
+    """Divider shares and time constant fitted to TG / A over the band.
+
+    For each trial time constant the two shares are a linear least-squares
+    fit, and the time constant with the least residual is kept.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    share = np.asarray(share, dtype=complex)
+    if frequency.shape != share.shape or not np.all(np.isfinite(share)):
+        raise ModelError("a divider fit needs finite shares, one a frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise ModelError(f"fewer than four points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    omega, measured = 2 * math.pi * frequency[inside], share[inside]
+    target = np.concatenate([measured.real, measured.imag])
+    best = None
+    for tau in taus:
+        pole = 1 / (1 + 1j * omega * tau)
+
+        # share = share_ac (1 - pole) + share_dc pole
+        basis = np.column_stack([np.concatenate([(1 - pole).real, (1 - pole).imag]),
+                                 np.concatenate([pole.real, pole.imag])])
+        (share_ac, share_dc), *_ = np.linalg.lstsq(basis, target, rcond=None)
+        residual = float(np.sum((basis @ [share_ac, share_dc] - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, share_dc, share_ac, tau)
+    _, share_dc, share_ac, tau = best
+
+    # A compensated divider has one share at every frequency, and then any
+    # time constant fits.
+    if abs(share_ac - share_dc) > 0.01 * abs(share_dc) and tau in (taus[0], taus[-1]):
+        raise ModelError(f"the divider's time constant runs to the end of the search, {tau:.3g} s")
+    return Divider(float(share_dc), float(share_ac), float(tau))
 
 
 def tail_line(node, tail):

@@ -36,6 +36,7 @@ AC_BAND     = (1e7, 1e11)
 LASER_FIT   = (1e8, 3e10)   # one-pole fit of the cathode
 NODE_BAND   = (5e9, 2e10)   # node A capacitance, around the edges' own frequencies
 CHARGE_BAND = (1e9, 5e9)    # drain charge, below the held nodes' own poles
+DIVIDER_BAND = (3e7, 1e10)  # tail gate against node A, above the mirror loop
 NOISE_BAND  = (1.5e6, 1e10) # bit rate / 1667 up to 4 bit rates
 ANODE_SHIFT = 0.1           # second switch sweep, for the drain conductance
 DAC_BITS    = 5
@@ -151,6 +152,8 @@ def small_signal_deck(header, netlist):
         f"ac dec 20 {AC_BAND[0]:g} {AC_BAND[1]:g}",
         "let z = v(xdut.xcore.a)",
         "wrdata node.txt real(z) imag(z)",
+        "let share = v(xdut.xcore.tg) / v(xdut.xcore.a)",
+        "wrdata share.txt real(share) imag(share)",
     ])
 
 
@@ -299,6 +302,11 @@ def fit(folder, header, netlist):
     laser_gain, laser_tau = model.fit_pole(cathode["frequency"][inside], np.abs(response[inside]))
     node = read_table(folder / "small" / "node.txt", ("frequency",))
 
+    # the tail gate's share of node A, at DC and at the crossover
+    divider_table = read_table(folder / "small" / "share.txt", ("frequency",))
+    divider = model.fit_divider(divider_table["frequency"], complex_column(divider_table, "share"),
+                                DIVIDER_BAND)
+
     # the drain's current leads the gate by its share of the charge
     charge = read_table(folder / "charge" / "charge.txt", ("frequency",))
     drain_charge = model.drain_charge(charge["frequency"], complex_column(charge, "charge"), CHARGE_BAND)
@@ -325,7 +333,7 @@ def fit(folder, header, netlist):
     dac = model.Dac(step_of[0], tuple(step_of[0] - step_of[1 << bit] for bit in range(DAC_BITS)))
 
     params = model.Parameters(gate_p, gate_n, switch_p, switch_n, tail, node_f, laser_tau, bias,
-                              drain, resistance, drain_charge)
+                              drain, resistance, drain_charge, divider)
     record = {
         "gate_rise_ps":   1e12 * (gate_p.rise.crossing(0.9) - gate_p.rise.crossing(0.1)),
         "gate_fall_ps":   1e12 * (gate_p.fall.crossing(0.9) - gate_p.fall.crossing(0.1)),
@@ -336,6 +344,9 @@ def fit(folder, header, netlist):
         "tail_gm_ms":     1e3 * tail.conductance_s,
         "node_pf":        1e12 * node_f,
         "drain_charge_pf": 1e12 * drain_charge,
+        "divider_share_dc": divider.share_dc,
+        "divider_share_ac": divider.share_ac,
+        "divider_tau_ps": 1e12 * divider.tau_s,
         "laser_tau_ps":   1e12 * laser_tau,
         "laser_gain":     laser_gain,
         "noise_ua":       1e6 * noise_a,

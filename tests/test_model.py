@@ -323,6 +323,57 @@ def test_parameters_refuse_a_negative_drain_charge():
         replace(sharp_parameters(), drain_charge_f=-1e-13)
 
 
+# ---------------------------------------------------------------- divider
+
+def test_divider_fit_known_answer():
+    frequency = np.logspace(7, 10.5, 50)
+    divider = model.Divider(0.10, 0.36, 1.2e-9)
+    found = model.fit_divider(frequency, divider.share(frequency), (3e7, 1e10))
+    assert found.share_dc == pytest.approx(0.10, rel=0.01)
+    assert found.share_ac == pytest.approx(0.36, rel=0.01)
+    assert found.tau_s == pytest.approx(1.2e-9, rel=0.03)
+
+
+def test_divider_fit_catches_a_factor_of_two():
+    frequency = np.logspace(7, 10.5, 50)
+    found = model.fit_divider(frequency, model.Divider(0.10, 0.36, 2.4e-9).share(frequency), (3e7, 1e10))
+    assert found.tau_s == pytest.approx(2.4e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency, share", [
+    (np.logspace(7, 10.5, 50), np.full(50, np.nan + 0j)),
+    (np.logspace(7, 10.5, 50), np.full(49, 0.25 + 0j)),
+    (np.logspace(10.1, 10.5, 5), np.full(5, 0.25 + 0j)),
+])
+def test_divider_fit_refuses_garbled_input(frequency, share):
+    with pytest.raises(model.ModelError):
+        model.fit_divider(frequency, share, (3e7, 1e10))
+
+
+def test_divider_fit_takes_a_compensated_divider():
+    frequency = np.logspace(7, 10.5, 50)
+    found = model.fit_divider(frequency, np.full(50, 0.25 + 0j), (3e7, 1e10))
+    assert found.share_dc == pytest.approx(0.25)
+    assert found.share_ac == pytest.approx(0.25)
+
+
+def test_divider_at_once_then_settled():
+    # A step of node A held by a huge capacitance moves the tail by share_ac
+    # over share_dc of the DC line at once, and back to the DC line after
+    # many time constants.
+    divider = model.Divider(0.1, 0.3, 100e-12)
+    assert divider.share(0.0) == pytest.approx(0.1)
+    assert abs(divider.share(1e13)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_divider_keeps_settled_levels():
+    stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+    plain = sharp_parameters()
+    divided = replace(plain, divider=model.Divider(0.1, 0.3, 100e-12))
+    assert edges(model_wave(divided, stream), stream)[0].step == pytest.approx(
+        edges(model_wave(plain, stream), stream)[0].step, rel=1e-4)
+
+
 def test_laser_resistance_from_the_laser_model():
     assert laser_ohm() == pytest.approx(20.0)
 
