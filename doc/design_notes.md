@@ -795,3 +795,73 @@ final filter 2.72%, each at ff_cold on the gate drive before section 33
 current at ff_cold is 8.06 mA and at ff_low_anode 7.80 mA (trim bench),
 inside the specification's 7.52 to 8.48 mA, so the budget is left unmet
 with 3.02% as its figure.
+
+## 38. The switched tail's gain with the fast gates (review findings F2, H4)
+
+**Failed.** With the gate drive of section 33 and the compensated divider
+of share 0.25, the switched tail beat the constant tail on the slower edge
+by 1.43% at tt and 2.12% at ss_hot at equal overshoot, against the 10%
+design target (constant bench, schematic core).
+
+**Cause.** The fall is the slower edge, and its last part is set by the
+cathode rather than by the tail. In the constant bench's switched run at
+tt with the internal nodes saved, the switch current fell 10 to 90% in
+74.7 ps and the laser current in 94.7 ps, whose 10% point lagged the
+switch's by 36 ps while the cathode recharged through the laser's 20 ohm
+and 0.53 pF. The tail's dip shortens only the switch's own turn-off, so the
+gain follows the share of A that reaches the tail gate at the crossover and
+levels off as that share grows. The DC share instead sets how much of node
+A's drain-induced shift from the cathode reaches the tail (section 32).
+
+**Fix.** Each divider unit, main and replica alike, is 4.28 k over 38.5 k
+(DC share 0.10) with a 5.5 um MIM square across the bottom resistor, which
+passes 0.36 of A above 1 GHz (0.37 with the drawing's coupling). The
+capacitor is larger than the compensated one, so the tail gate settles
+from the one share to the other in about 1.3 to 1.5 ns (model bench's fit
+of TG against A). The gain is 2.94% at tt and 3.41% at ss_hot (constant
+bench), and the anode alone moves the current -1.24% at ff_cold (drift
+bench), inside its 1.5% budget. The core grows to 67.13 x 145.84 um. The
+attempts are below, each on a scratch copy at 4.5 mA of predriver drive
+unless noted (constant bench, schematic; drift bench at ff_cold, extracted
+core, before the mirror of section 36).
+
+| Attempt | DC share | Capacitor (um) | Share above 1 GHz | Gain tt / ss_hot (%) | Anode alone, ff_cold (%) |
+|---|---|---|---|---|---|
+| Before | 0.25 | 3.6 | 0.25 | 1.43 / 2.12 | -1.69 |
+| Over-compensated | 0.25 | 5.5, 8.0, 11.0 | 0.37, 0.52, 0.65 | 3.15, 4.22 / 4.97, 5.28 | -2.02 (8.0 um) |
+| Compensated, larger share | 0.33, 0.40 | 4.8, 6.0 | 0.33, 0.41 | 2.63, 3.40 | |
+| Drive at the 0.52 share | 0.25 | 8.0 | 0.52 | 4.51 (4.0 mA), 3.98 (5.0 mA) | |
+| Smaller DC share | 0.20, 0.15 | 8.0, 6.5 | 0.52, 0.43 | 4.22 / 4.99, 3.63 | -1.89, -1.62 |
+| Share 0.10, 8.0 um | 0.10 | 8.0 | 0.51 | 4.28 / 5.03 | -1.58 |
+| Share 0.10, 5.5 um (product) | 0.10 | 5.5 | 0.36 | 2.94 / 3.41 | -1.35 |
+
+The 8.0 um capacitor at a share of 0.25 also took the current's drift from
+the tester to 2.52% at ff_cold. Every candidate met the corner, trim and
+sense rows. The 10% target stays unmet.
+
+**Costs.** The larger share at the crossover passes more of node A's rise
+at a supply step to the tail at once: the supply bench's at-once figure
+went from 14.7 to 18.0% at tt and from 16.2 to 27.0% at ss_cold with the
+feed-forward of section 36. Its kick capacitor was then cut from 10 to
+8 um, which gave 19.6% at ss_cold and changed tt and ff by under 0.2
+points (supply bench, scratch copies with 0, 6, 8, 10, 12, 14 and 16 um).
+The divider's slow settling also adds pattern dependence, which the model's
+PRBS7 jitter shows (section 39).
+
+## 39. The model's tail took only the DC share
+
+**Failed.** With the divider of section 38 the model's rise ran 12.5% fast
+at ff_low_anode (model bench), because its tail line came from the DC
+sweep and so carried the 0.10 DC share, while the tail sees 0.36 of node A
+at the crossover.
+
+**Fix.** The model bench writes TG over A from node A's AC run and fits a
+DC share, a share at the crossover and one pole between them (0.092,
+0.346 and 1.35 ns at ff_low_anode; 0.092, 0.374 and 1.55 ns at tt). The
+model's tail current follows node A through that response, scaled from the
+DC tail line, so the tail's own drain conductance is taken to be small
+beside its gate's share. The rise error became 7.6% at ff_low_anode and
+9.4% at tt (model bench, extracted core), with the model now slower than
+the transistors. The PRBS7 deterministic jitter rose to 24.4 ps at tt
+(from 19.0 ps with the compensated divider), because the tail gate's
+1.5 ns settling carries each edge's dip into the next bits.
