@@ -22,7 +22,12 @@ configurations, ran CI again in a clean clone, and ran benches outside the
 project on the extracted core (an anode sweep at a fixed code, supply
 steps, longer patterns, the core alone driven by ideal gate ramps). Rows
 P1, P4 and P5 come from a reading of the plan for the margins work, once,
-before it was built. The second
+before it was built. Rows M1 to M6 come from the review of the design as
+the margins work changed it (the longer switch, the steered-sink gate
+drive, the folded pin amplifier with its native buffer, PINREF and the
+feed-forward), made by reading the specification and the changed plan and
+by runs of copies of the netlists on the schematic at corners and
+crossings, before the divider's share was changed. The second
 and third were made by reading the specification and the plan and by short
 simulations of sub-circuits built from the plan, not of the project's
 netlists.
@@ -332,6 +337,36 @@ netlists.
        50.9 ps on the extracted core). Mended through H2 (design notes,
        section 33).
      - core-alone step runs, outside the project; corner bench fall_ps
+   * - H4
+     - With ideal gate ramps at tt the switched tail lowers overshoot at
+       equal swing and gains about 9% on the rise at equal overshoot, but
+       the fall is the slower edge and does not respond to swing.
+     - the datasheet's comparison shows little
+     - The constant bench prints both edges' gains. The fall's last part
+       is the cathode recharging through the laser after the switch is
+       off. A DC share of 0.10 with 0.36 at the crossover gives 2.94% at
+       tt and 3.41% at ss_hot on the slower edge against 1.43% and 2.12%,
+       and lowers the anode's pull. The 10% target is not met (design
+       notes, section 38).
+     - constant bench rise_gain_pct, fall_gain_pct at tt and ss_hot; listed
+   * - H5
+     - A 50 mV, 100 ps step of VDD lifts VGT 35 mV at once and the current
+       36% at ss_cold, and the loop takes about 50 ns to settle.
+     - robustness
+     - BUFG and VGT referenced to VSS by a folded pin amplifier and a
+       native VGT buffer, PINREF from IBIAS instead of VDD, and a
+       feed-forward of VDD into VGT. After 20 ns and settled the current
+       is within 0.6%. The at-once figure stays over 15%, because the
+       switch gates' high level follows VDD and the divider passes node A's
+       rise to the tail before anything else moves (design notes, sections
+       36 and 38).
+     - supply bench rows supply_step, supply_after_20ns, supply_settled
+   * - H6
+     - ss, 1.71 V, -20 C with a 3.15 V anode overshoots 7.40%.
+     - may miss a binding row
+     - The gate drive of H2 and the divider of H4 bring it under 6.5%
+       (crossing runs, design notes, section 22).
+     - corner bench at every corner and at the crossings
    * - P1
      - A cascode on the switch leaves its drain near 0.55 V at ss_cold
        with a 2.85 V anode and the tail margin near 65 mV, and slows the
@@ -348,3 +383,60 @@ netlists.
      - The whole drift from the tester's point is budgeted at 2.5%, and
        the anode part at 1.5%. Both are rows of the project's own.
      - drift_imod and drift_anode (drift bench, every corner)
+   * - P5
+     - With VGT held still, a 50 mV step still lifts the gates' high level
+       and A, and the tail steps 13 to 16% at once, so a 10% budget cannot
+       hold.
+     - budget error
+     - The budgets are 15% at once, 2% after 20 ns and 1% settled, and the
+       bias replica's drain no longer follows VDD.
+     - supply bench rows
+   * - M1
+     - Trimmed at the tester's point and run at ff, 85 C, 2.85 V, two of
+       20 mismatch samples give -6.43% and -6.57% of 8 mA. The ratio's
+       sigma is 1.64%, and the drift takes up to 2.5% of the 6%.
+     - misses a binding row at a crossing
+     - The divider of H4 cuts the drift. The trim bench with 20 mismatch
+       samples at that crossing is in the design notes, section 40.
+     - trim bench at the crossing ff_hot_low_supply with samples
+   * - M2
+     - The plan's own figures miss its drift budgets: +3.0% from the
+       tester to ff_cold, -1.65% for the anode alone.
+     - misses a budget
+     - The divider's DC share of 0.10 (H4). The drift bench's worst is now
+       inside both budgets (design notes, section 38).
+     - drift_imod and drift_anode (drift bench, every corner)
+   * - M3
+     - The supply step gives 15.6% at once at ss, -20 C, against the 15%
+       budget.
+     - misses a budget
+     - Not fixed. A switch-gate drive on a rail that does not follow VDD
+       would close it (3.3% with the predriver and level shifter on an
+       unstepped supply, scratch run). Listed.
+     - supply_step; listed in signoff/pending
+   * - M4
+     - With VDD and IREF up and IBIAS absent, VGT floats up to node A and
+       the laser-side switch sinks 24.4 mA at tt and 33.4 mA at ff, -20 C,
+       1.89 V, 3.15 V (DC operating points).
+     - margin risk, laser safety
+     - Not fixed in this release. The datasheet states that IBIAS must be
+       present whenever VDD is. A clamp of VGT while VBN is low is the
+       proposed fix. Listed.
+     - none yet; listed in signoff/pending
+   * - M5
+     - The steered sinks' 4 mA tail is in triode at ss, 1.71 V (81 mV
+       across it against a 146 mV Vdsat) and carries 2.64 mA at -20 C, so
+       the plan's figure is false there and the fall at ss, 85 C is
+       110.8 ps.
+     - margin risk
+     - Not fixed. A wider tail would double its current at tt, where it is
+       in saturation, and break the supply budget. The fall meets the
+       specification's 150 ps (corner bench).
+     - corner bench gate_fall_ps and fall_ps at ss_hot
+   * - M6
+     - At ff, 85 C, 1.89 V the native buffer runs at 27 mV of Vgs, not
+       0.14 to 0.26 V, and the IREF pin sits 84 mV below PINREF.
+     - claim wrong, thin margin
+     - The datasheet gives the pin's range as run. The offset is part of
+       the drift at that crossing.
+     - drift bench at the crossings
