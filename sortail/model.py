@@ -137,15 +137,19 @@ class Tail:
 @dataclass(frozen=True)
 class Divider:
     """Share of node A that reaches the tail gate: share_dc at DC, share_ac
-    at the crossover, and one pole of tau_s between them."""
+    at the crossover, and one pole of tau_s between them. gate_s is the
+    tail's transconductance from its gate."""
     share_dc: float
     share_ac: float
     tau_s:    float
+    gate_s:   float = 0.0
 
     def __post_init__(self):
         _positive("divider DC share", self.share_dc)
         _positive("divider share at the crossover", self.share_ac)
         _positive("divider time constant", self.tau_s)
+        if not (math.isfinite(self.gate_s) and self.gate_s >= 0):
+            raise ModelError(f"tail gate transconductance must be zero or positive, not {self.gate_s!r}")
         if self.share_dc >= 1 or self.share_ac >= 1:
             raise ModelError(f"divider shares {self.share_dc}, {self.share_ac} must lie below 1")
 
@@ -293,12 +297,14 @@ def simulate(params, records, ui_s=UI_S, step_s=STEP_S, offsets=None):
         output[index] = laser
 
         shift = node - tail.node_v
-        if divider is None:
+        if divider is None or divider.gate_s == 0:
             tail_a = tail.current_a + tail.conductance_s * shift
         else:
+            # gate through the divider, and the rest of the DC line on the drain
             slow = slow + settle * (shift - slow)
-            tail_a = tail.current_a + tail.conductance_s / divider.share_dc * (
-                divider.share_ac * shift + (divider.share_dc - divider.share_ac) * slow)
+            gate = divider.share_ac * shift + (divider.share_dc - divider.share_ac) * slow
+            tail_a = (tail.current_a + divider.gate_s * gate
+                      + (tail.conductance_s - divider.gate_s * divider.share_dc) * shift)
         node = node + scale * (channel + switch_n(gate_n[index] - node) - tail_a)
     return times, output
 
@@ -433,6 +439,28 @@ def fit_divider(frequency, share, band, taus=np.logspace(-11, -8, 301)):
     if abs(share_ac - share_dc) > 0.01 * abs(share_dc) and tau in (taus[0], taus[-1]):
         raise ModelError(f"the divider's time constant runs to the end of the search, {tau:.3g} s")
     return Divider(float(share_dc), float(share_ac), float(tau))
+
+
+def tail_gate_gm(gate_step, node_step, tail_step, tail, share_dc):
+    """The tail's transconductance from its gate, from a current forced into TG.
+
+    The step moves TG, node A and the tail current together. The DC tail line
+    holds the gate's share and the drain's together, g_DC = gm k + g_ds, so
+    tail_step = gm gate_step + (g_DC - gm k) node_step gives gm.
+    """
+    for name, value in (("gate step", gate_step), ("node step", node_step), ("tail step", tail_step)):
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+    moved = gate_step - share_dc * node_step
+    if not abs(moved) > 1e-5:
+        raise ModelError(f"the forced current moved the tail gate by only {moved:.3g} V against node A")
+    gm = (tail_step - tail.conductance_s * node_step) / moved
+    if not gm > 0:
+        raise ModelError(f"the tail's gate transconductance comes out as {gm:.3g} S")
+    if gm * share_dc > 1.05 * tail.conductance_s:
+        raise ModelError(f"the tail's gate share {gm * share_dc:.3g} S exceeds its DC line's "
+                         f"{tail.conductance_s:.3g} S")
+    return float(min(gm, tail.conductance_s / share_dc))
 
 
 def tail_line(node, tail):

@@ -37,6 +37,7 @@ LASER_FIT   = (1e8, 3e10)   # one-pole fit of the cathode
 NODE_BAND   = (5e9, 2e10)   # node A capacitance, around the edges' own frequencies
 CHARGE_BAND = (1e9, 5e9)    # drain charge, below the held nodes' own poles
 DIVIDER_BAND = (3e7, 1e10)  # tail gate against node A, above the mirror loop
+GATE_PUSH_A = 10e-6         # forced into TG for the tail's gate transconductance
 NOISE_BAND  = (1.5e6, 1e10) # bit rate / 1667 up to 4 bit rates
 ANODE_SHIFT = 0.1           # second switch sweep, for the drain conductance
 DAC_BITS    = 5
@@ -176,6 +177,20 @@ def charge_deck(header, netlist):
     ])
 
 
+def tail_gate_deck(header, netlist):
+    """Tail gate, node A and both switch currents at the crossing, then with a current forced into TG."""
+    names = ("tg", "a", "laser", "off")
+    probes = ("v(xdut.xcore.tg)", "v(xdut.xcore.a)", "i(v.xlas.vlsense)",
+              "@r.xdut.xroff.rsky130_fd_pr__res_generic_po[i]")
+    control = ["save " + " ".join(probes)]
+    for step, current in (("before", 0.0), ("after", GATE_PUSH_A)):
+        control += [f"alter ITG dc = {current:g}", "op"]
+        for name, probe in zip(names, probes):
+            control += [f"let {name}_{step} = {probe}", f"echo \"{MARK} {name}_{step} = $&{name}_{step}\""]
+    lines = circuit(header, netlist) + held_data() + ["ITG    0 xdut.xcore.tg  dc 0"]
+    return deck("sortail model: tail gate pushed at the crossing", lines, control)
+
+
 def dac_deck(header, netlist, vdd):
     """Laser current with the data held high and low, at code 0 and each bit alone."""
     control = ["save i(v.xlas.vlsense)"]
@@ -272,6 +287,7 @@ def fit(folder, header, netlist):
         "sweep": sweep_deck(header, netlist),
         "drain": sweep_deck(header, netlist, ANODE_SHIFT),
         "charge": charge_deck(header, netlist),
+        "gate":  tail_gate_deck(header, netlist),
         "small": small_signal_deck(header, netlist),
         "dac":   dac_text,
     }
@@ -304,8 +320,14 @@ def fit(folder, header, netlist):
 
     # the tail gate's share of node A, at DC and at the crossover
     divider_table = read_table(folder / "small" / "share.txt", ("frequency",))
-    divider = model.fit_divider(divider_table["frequency"], complex_column(divider_table, "share"),
-                                DIVIDER_BAND)
+    shares = model.fit_divider(divider_table["frequency"], complex_column(divider_table, "share"),
+                               DIVIDER_BAND)
+    pushed = parse_marked(logs["gate"], [f"{name}_{step}" for name in ("tg", "a", "laser", "off")
+                                         for step in ("before", "after")])
+    step_of = {name: pushed[f"{name}_after"] - pushed[f"{name}_before"] for name in ("tg", "a", "laser", "off")}
+    gate_gm = model.tail_gate_gm(step_of["tg"], step_of["a"], step_of["laser"] + step_of["off"], tail,
+                                 shares.share_dc)
+    divider = model.Divider(shares.share_dc, shares.share_ac, shares.tau_s, gate_gm)
 
     # the drain's current leads the gate by its share of the charge
     charge = read_table(folder / "charge" / "charge.txt", ("frequency",))
@@ -347,6 +369,7 @@ def fit(folder, header, netlist):
         "divider_share_dc": divider.share_dc,
         "divider_share_ac": divider.share_ac,
         "divider_tau_ps": 1e12 * divider.tau_s,
+        "tail_gate_gm_ms": 1e3 * divider.gate_s,
         "laser_tau_ps":   1e12 * laser_tau,
         "laser_gain":     laser_gain,
         "noise_ua":       1e6 * noise_a,

@@ -369,7 +369,29 @@ def test_divider_at_once_then_settled():
 def test_divider_keeps_settled_levels():
     stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
     plain = sharp_parameters()
-    divided = replace(plain, divider=model.Divider(0.1, 0.3, 100e-12))
+    divided = replace(plain, divider=model.Divider(0.1, 0.3, 100e-12, gate_s=5e-9))
+    assert edges(model_wave(divided, stream), stream)[0].step == pytest.approx(
+        edges(model_wave(plain, stream), stream)[0].step, rel=1e-4)
+
+
+def test_tail_gate_gm_known_answer():
+    # gm 0.12 S through a 0.1 share, g_ds 5 mS, so the DC line is 17 mS.
+    tail = model.Tail(8e-3, 0.4, 0.017)
+    gate, node = 2e-3, -0.5e-3
+    found = model.tail_gate_gm(gate, node, 0.12 * gate + 0.005 * node, tail, 0.1)
+    assert found == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("steps", [(float("nan"), 0.0, 1e-4), (1e-6, 1e-5, 1e-4), (2e-3, 0.0, -1e-4)])
+def test_tail_gate_gm_refuses_garbled_steps(steps):
+    with pytest.raises(model.ModelError):
+        model.tail_gate_gm(*steps, model.Tail(8e-3, 0.4, 0.017), 0.1)
+
+
+def test_tail_through_gate_and_drain_keeps_settled_levels():
+    stream = make_stream(CORNER32, repeats=2, lead=4, name="corner32")
+    plain = sharp_parameters()
+    divided = replace(plain, divider=model.Divider(0.1, 0.3, 100e-12, gate_s=5e-9))
     assert edges(model_wave(divided, stream), stream)[0].step == pytest.approx(
         edges(model_wave(plain, stream), stream)[0].step, rel=1e-4)
 

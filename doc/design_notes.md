@@ -853,15 +853,19 @@ PRBS7 jitter shows (section 39).
 **Failed.** With the divider of section 38 the model's rise ran 12.5% fast
 at ff_low_anode (model bench), because its tail line came from the DC
 sweep and so carried the 0.10 DC share, while the tail sees 0.36 of node A
-at the crossover.
+at the crossover. A first repair scaled the DC line by the ratio of the
+shares and ran 20.7% slow at ss_cold (sign-off run), because at ss_cold,
+where node A sits only about 0.12 V above the tail's Vdsat, half of the
+DC line is the tail's own drain conductance, which no divider scales.
 
 **Fix.** The model bench writes TG over A from node A's AC run and fits a
-DC share, a share at the crossover and one pole between them (0.092,
-0.346 and 1.35 ns at ff_low_anode; 0.092, 0.374 and 1.55 ns at tt). The
-model's tail current follows node A through that response, scaled from the
-DC tail line, so the tail's own drain conductance is taken to be small
-beside its gate's share. The rise error became 7.6% at ff_low_anode and
-9.4% at tt (model bench, extracted core), with the model now slower than
-the transistors. The PRBS7 deterministic jitter rose to 24.4 ps at tt
-(from 19.0 ps with the compensated divider), because the tail gate's
-1.5 ns settling carries each edge's dip into the next bits.
+DC share, a share at the crossover and one pole between them (0.081,
+0.420 and 1.62 ns at ss_cold; 0.092, 0.374 and 1.55 ns at tt). A DC
+operating point with 10 uA forced into TG gives the tail's transconductance
+from its gate (113 mS at ss_cold, 110 mS at tt), and the rest of the DC
+line is taken as the drain's. The model's tail then follows its gate
+through the fitted divider and its drain directly. The rise error is 2.9
+to 7.9% at the five corners (model bench, extracted core). The PRBS7
+deterministic jitter is 17.0 to 28.2 ps, up from 14.4 to 24.2 ps with the
+compensated divider, because the tail gate's 1.5 ns settling carries each
+edge's dip into the next bits.
