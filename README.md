@@ -2,20 +2,65 @@
 
 sortail is the 2.5 Gb/s laser-driver output stage of a SKY130 optical-link
 transceiver, shipped as a hard macro. A differential nfet_01v8_lvt current
-switch sinks a trimmed 8 mA modulation current from the laser cathode. Its
-tail is a switched current source: the tail gate sits on a divider of kit
-resistors between the mirror line VGT and the switch's common-source node A,
-so the tail current dips with A at each crossover. A production tester trims
-the current through a serial test register and a 1:20 sense replica routed to
+switch sinks a trimmed 8 mA modulation current from the laser cathode with
+10 to 90% edges under 150 ps and overshoot under 8%. Its tail is a switched
+current source: the tail gate sits on a divider of kit resistors between
+the mirror line VGT and the switch's common-source node A, so the tail
+current dips with A at each crossover. A production tester trims the
+current through a serial test register and a 1:20 sense replica routed to
 the ATEST pin.
 
-The circuits are hand-written SPICE on the kit's devices (spice/), the test
-register is SystemVerilog (rtl/), the core is drawn by a klayout.db script
-(layout/) and the model, benches' measurements and scripts are Python
-(sortail/). The sortail datasheet (doc/datasheet.md) gives the design, its
-ports and every figure of the last sign-off run. The design notes
-(doc/design_notes.md) keep each design failure met on the way, and the
-design review (doc/design_review.rst) the findings of the plan's reviews.
+```
+ DINP/DINN ─► predriver ─PDP/PDN─► level_shift ─GP/GN─► core: switch ─► OUT (laser cathode)
+ (CML)        40 ohm, 4.5 mA       lvt followers,        │  20 tail units   OUTB ─► 20 ohm ─► VDD
+              VBN bias, PL         steered sinks,        │  divider VGT─TG─A with speed-up capacitor
+                                   VH, VL replicas       │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
+                                                         │  bias replica ─ IREF pin
+ IREF, IBIAS ──────────────────────────────────────────► mirror_dac: PINREF, folded pin amplifier,
+                                                            native VGT buffer, 5-bit DAC on VBN
+ CSB SCK SDI RST_N ─► sortail_ctrl (TRIM[4:0], TEST) ─► sky130_fd_sc_hd__buf_2 ─► DAC and mux
+```
+
+## Results
+
+The table below gives every row of the specification and the project's
+own rows, each at its worst corner, from the sign-off run that `.ci/run`
+makes (`signoff run signoff/sortail.toml`). "Extracted" means that the
+core is simulated from its drawn layout with its extracted capacitance and
+the other blocks from their schematics. Only a last line of SIGNOFF PASS
+from `signoff` is signed off. The sortail datasheet (doc/datasheet.md)
+gives every corner.
+
+| Row | Limit | Worst | Corner | Run | Netlist |
+|---|---|---|---|---|---|
+| Modulation current after trim | 7.52 to 8.48 mA | 7.754 mA | ff_low_anode | trim | extracted |
+| Same, 30 mismatch samples | 7.52 to 8.48 mA | 7.631 mA | tt | trim | extracted |
+| Rise, 10 to 90% | 150 ps (stretch 100) | 77.5 ps | ss_hot | corner | extracted |
+| Fall, 10 to 90% | 150 ps | 114.7 ps | ss_hot | corner | extracted |
+| Overshoot | 8% | 4.71% | ss_cold | corner | extracted |
+| Sense ratio error before trim | ±8% | -1.10% | ff_low_anode | sense | extracted |
+| Same, 30 mismatch samples | ±8% | -4.32% | tt | sense | extracted |
+| Core supply current, less switch and sense | 18 mA at tt | 17.04 mA | tt | typ | extracted |
+| Tail margin above Vdsat, trimmed | 100 mV at ss_cold | 136.5 mV | ss_cold | trim | extracted |
+| Model rise against the transistors | 15% | 7.9% | ss_cold | model | model |
+| Mirror loop phase margin | 60 deg | 77.8 deg | ff_cold | loop | extracted |
+| Bits decided wrongly, PRBS7 | 0 at tt | 0 | tt | typ | extracted |
+| Bits decided wrongly, 32-bit pattern | 0 | 0 | every corner | corner | extracted |
+| Test register: failed checks, unknown outputs after reset | 0 | 0, 0 | | logic | RTL |
+| Test register: route violations, worst setup and hold slack | 0, 0 ns | 0, 0.161 ns, 0.206 ns | slow, fast | flow | routed |
+| PRBS7 deterministic jitter (stretch) | 25 ps | 28.2 ps | ss_hot | model | model |
+| Model's own rise (own row) | 150 ps | 79.8 ps | ss_hot | model | model |
+| Current at the reset code, from the tester's point (own row) | ±2.5% | +2.19% | ff_cold | drift | extracted |
+| Same, anode alone (own row) | ±1.5% | -1.24% | ff_cold | drift | extracted |
+| Supply step of 50 mV, at once (own row) | ±15% | +19.6% | ss_cold | supply | extracted |
+| Same, 20 ns after (own row) | ±2% | +0.52% | ss_hot | supply | extracted |
+| Same, settled (own row) | ±1% | +0.24% | tt | supply | extracted |
+| Switched against constant tail, slower edge (stretch) | reported | 2.77% | tt | constant | schematic |
+
+Two figures miss their targets: the supply step's at-once figure, an own
+row that stands in signoff/pending, and the deterministic jitter, a
+stretch row that gates nothing. The other open items are listed in
+section 3.
 
 ## 1. Set-up and use
 
@@ -44,45 +89,48 @@ The targets below run one bench at one corner (CORNER=tt unless given).
 
 | Target | Run |
 |---|---|
-| `make corner`, `make sense`, `make loop`, `make trim` | the transistor benches |
+| `make corner`, `make sense`, `make loop`, `make supply`, `make trim`, `make drift` | the transistor benches |
 | `make model` | the model's block runs, the model against the transistors, the PRBS7 eye |
 | `make eye` | the model bench, then its eye as build/eye/eye_CORNER.png |
 | `make constant` | the switched tail against a constant tail at equal overshoot |
 | `make logic` | the test register's self-checking bench and reset test (no corner) |
 | `make flow` | the test register through the stock OpenROAD flow (no corner) |
 | `make layout` | the drawn core and its picture |
-| `make crossings` | every bench at the crossings of the specification's ranges, outside CI |
+| `make crossings` | the corner, sense, loop, trim and drift benches at the crossings of the specification's ranges, outside CI |
 
 ## 2. Verification
 
-signoff/sortail.toml holds every row of the specification, and
-signoff/core.toml the drawn core's DRC, LVS, extraction and its own DC row.
-The benches are listed below.
+signoff/sortail.toml holds every row of the specification and the
+project's own rows, and signoff/core.toml the drawn core's DRC, LVS,
+extraction and its own DC row. The benches are listed below.
 
 | Bench | Kind | Run | Figures |
 |---|---|---|---|
 | typ | deck | whole driver, PRBS7, tt | bit errors, supply current |
-| corner | deck | whole driver, 32-bit pattern with runs of one and five bits | bit errors, edges, overshoot, tail dip |
-| sense | deck | whole driver in test mode at code 18 | sense ratio error, untrimmed current, DC levels, IREF headroom |
-| loop | deck | the mirror loop broken at the buffer's gate | phase margin |
+| corner | deck | whole driver, 32-bit pattern with runs of one and five bits | bit errors, edges, overshoot, tail dip, switch-gate edges |
+| sense | deck | whole driver in test mode at code 18 | sense ratio error, untrimmed current, IREF headroom |
+| loop | deck | the mirror loop broken at the pin amplifier's input | phase margin |
+| supply | deck | whole driver, data high, VDD stepped 50 mV in 100 ps and back | departure at once, after 20 ns and settled |
 | trim | command | the tester's search through the register, then normal mode | trimmed current, tail margin, code, residual |
+| drift | command | the reset code at the tester's point and at the corner with three anodes | departure from the tester's point, anode alone |
 | model | command | block runs, the model and the transistors on the 32-bit pattern, PRBS7 records | model rise and its error, jitter, eye, fitted parameters |
-| constant | command | the product and a constant-tail core at equal overshoot, tt and ss_hot | edges of both, gain on the slower edge |
+| constant | command | the product and a constant-tail core at equal overshoot, tt and ss_hot | edges of both, gain of each edge |
 | logic | command | Icarus: self-checking bench and reset test | failures, unknown outputs |
 | flow | command | stock OpenROAD flow on sky130hd, slow and fast corners | route violations, setup and hold slack |
 
 Every bench but constant simulates the core from its extraction. The
-constant bench builds both of its variants from the core's schematic. The project adds
-two rows of its own: model_edge (the model's rise at most 150 ps at every
-corner) and switched_gain (the constant-tail comparison, a stretch row that
-gates nothing).
+constant bench builds both of its variants from the core's schematic. The
+project's own rows are model_edge (the model's rise at most 150 ps),
+drift_imod and drift_anode (±2.5% and ±1.5%), supply_step,
+supply_after_20ns and supply_settled (±15%, ±2% and ±1%), and switched_gain
+(the constant-tail comparison, a stretch row that gates nothing).
 
 Four faults are planted, each a patch that the run applies to a copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| predriver_load_length | predriver loads at twice their length | overshoot row |
-| follower_sink_width | follower sinks 40 um wide instead of 200 um | model_edge, through the model's fitted gate edges |
+| predriver_load_length | predriver loads at 80 ohm instead of 40 ohm | overshoot row |
+| follower_sink_width | follower sinks and the steered sinks' tail five times too narrow | model_edge, through the model's fitted gate edges |
 | count_saturation | the register's bit count stops at 16 | logic_bench |
 | replica_source_via | replica sources without vias in the drawing script | LVS (signoff/core.toml) |
 
@@ -90,19 +138,22 @@ Four faults are planted, each a patch that the run applies to a copy.
 
 Everything below stands in signoff/pending, which `signoff run` prints.
 
-- Trimmed with the tester's 3.0 V anode, a part run with a 2.85 V anode at
-  ff gives 7.33 mA (1.89 V, -20 C) and 7.39 mA (1.71 V, 85 C), below the
-  7.52 mA limit (trim bench at the crossings, `make crossings`, extracted
-  core, outside CI). No fix is in this release.
-- At equal overshoot the switched tail beats the constant tail by 0.62%
-  (tt) and 1.61% (ss_hot) on the slower edge, against a 10% design target
-  (constant bench of the sign-off run, schematic core).
+- A 50 mV, 100 ps supply step moves the current 16.0 to 19.6% at once
+  (supply bench, extracted core) against a 15% budget, because the switch
+  gates' high level follows VDD and the divider passes node A's rise to the
+  tail before VGT can move. After 20 ns and settled it is within 0.6%.
+- At equal overshoot the switched tail beats the constant tail on the
+  slower edge by 2.77% (tt) and 3.37% (ss_hot), against a 10% design target
+  (constant bench, schematic core).
+- The switch gates move in 126.6 ps up and 115.6 ps down at ss_hot against
+  a 90 ps design budget, and the fall is 114.7 ps against 100 ps (corner
+  bench, extracted core).
+- The model's PRBS7 deterministic jitter is 17.0 to 28.2 ps against a 20 ps
+  design budget and the 25 ps stretch row (model bench).
+- The typical supply current is 17.04 mA against a 16 mA design target
+  (typ bench, extracted core).
 - The ATEST pfet is 361 to 510 ohm at the ss corners against a 250 ohm
   design budget (mux deck tests/cases/mux_steering.sp, schematic).
-- The edges and overshoot miss the plan's own budgets, though not the
-  specification's limits: fall 117.6 ps at ss_hot against 110 ps and
-  overshoot 6.62% at ss_cold against 6.5% (corner bench of the sign-off
-  run, extracted core).
-- The model's PRBS7 deterministic jitter is 27.0 ps at ss_cold and 27.3 ps
-  at ss_hot against the 25 ps stretch target, which gates nothing (model
-  bench of the sign-off run, model).
+- With VDD up and IBIAS absent the laser-side switch sinks 24 to 33 mA
+  (design review row M4, schematic operating points), so IBIAS must be
+  present whenever VDD is.
