@@ -35,18 +35,24 @@ the core supply. Its length keeps the cathode's level out of the
 modulation current (section 6).
 
 The tail is 20 identical units (70 um x 0.35 um), each with its own divider
-of res_high_po (10.7 kohm from VGT to the tail gate TG, 32.1 kohm from TG to
-A) and a 3.6 um square MIM speed-up capacitor across the bottom resistor, so
-the divider passes a quarter of A's movement to TG from DC to 10 GHz. When
-the gates cross, A falls by some 40 mV (step run of the model bench, tt, extracted core)
-and the tail current dips with it.
+of res_high_po (4.28 kohm from VGT to the tail gate TG, 38.5 kohm from TG to
+A) and a 5.5 um square MIM speed-up capacitor across the bottom resistor.
+The divider passes 0.10 of A's DC level to TG, which keeps the cathode's
+pull on A out of the current, and 0.37 of A's movement above 1 GHz, so the
+tail current dips deeply with A when the gates cross. Between the two
+shares TG settles in about 1.5 ns.
 
 The mirror holds the modulation current. IREF (500 uA) less the 5-bit DAC's
 current (binary weighted, 5.5 uA a unit) flows into a bias replica in the
 core: a switch unit on VH (the gates' high level), an off switch unit on VL
 (their low level), a tail unit and a divider unit. A pin amplifier holds
-that node, the IREF pin, at 0.76 VDD and drives the VGT buffer, so the main
-switch carries 20 times the replica's current whatever the dividers draw. A
+that node, the IREF pin, at PINREF, an nfet Vgs multiplier fed from IBIAS
+near the cathode's on-level, and drives a native nfet_03v3_nvt VGT
+buffer, so the main switch carries 20 times the replica's current whatever
+the dividers draw. The amplifier's pair folds into pfet sources and an nfet
+mirror that returns its output to VSS, so neither VGT nor the pin follows
+VDD, and a small feed-forward of VDD lowers VGT as a supply step lifts
+node A. A
 sense replica of the same units, biased in the same way, carries 1/20 of the
 modulation current to SNS, which the ATEST mux steers to the ATEST pin in
 test mode and to VDD otherwise.
@@ -82,8 +88,8 @@ source and both reference currents are not part of it.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | core supply |
 | DINP, DINN | input | CML, high at VDD, 0.4 V swing, 50 ohm source | data |
-| IREF | input | 500 uA into the pin, held at 0.76 VDD | mirror reference |
-| IBIAS | input | 100 uA into the pin | predriver, follower and DAC bias |
+| IREF | input | 500 uA into the pin, held at 1.14 to 1.37 V | mirror reference |
+| IBIAS | input | 100 uA into the pin, present whenever VDD is | predriver, follower, PINREF and DAC bias |
 | OUT | output | 1.25 to 1.75 V | laser cathode |
 | ATEST | analog | forced by the tester at the anode less 1.5 V | sense current in test mode |
 | CSB, SCK, SDI, RST_N | input | 1.8 V CMOS | test register |
@@ -91,7 +97,7 @@ source and both reference currents are not part of it.
 
 ## 3. Operating conditions
 
-The characteristics are given at the four corners below. The laser is 20 ohm
+The characteristics are given at the five corners below. The laser is 20 ohm
 in parallel with 0.53 pF in series with 1.4 V, with its anode on the rail
 given, a 2 mA bias sink and a 0.1 pF pad on the cathode. The data source has
 60 ps edges behind 50 ohm.
@@ -102,6 +108,7 @@ given, a 2 mA bias sink and a 0.1 pF pad on the cathode. The data source has
 | ss_cold | slow | 1.71 | -20 | high | 2.85 |
 | ss_hot | slow | 1.71 | 85 | high | 2.85 |
 | ff_cold | fast | 1.89 | -20 | low | 3.15 |
+| ff_low_anode | fast | 1.89 | -20 | low | 2.85 |
 
 ## 4. Electrical characteristics
 
