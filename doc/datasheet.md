@@ -217,7 +217,48 @@ extracted core).
 
 The trim reads the sense replica, so a trimmed part carries the sense
 ratio's mismatch. Over 30 mismatch samples at tt the trimmed current lies
-from 7.632 to 8.216 mA (trim bench, extracted core).
+from 7.631 to 8.319 mA (trim bench, extracted core).
+
+### 6.1 Current at a fixed code
+
+A part is trimmed once, at the tester's 1.8 V, 27 C and 3.0 V anode, and
+then runs at its own supply, temperature and anode. The drift bench holds
+the reset code and measures the modulation current at the tester's point
+and at each corner's supply and temperature with the anode at 2.85, 3.0
+and 3.15 V, on the corner's process (drift bench, extracted core). The
+design budgets are ±2.5% from the tester's point and ±1.5% for the anode
+alone.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold, ff_low_anode |
+|---|---|---|---|---|
+| At the tester's point (mA) | 8.024 | 8.082 | 8.082 | 7.972 |
+| Anode 2.85 / 3.0 / 3.15 V (mA) | 7.945 / 8.024 / 8.099 | 8.058 / 8.134 / 8.208 | 7.952 / 8.015 / 8.076 | 7.952 / 8.052 / 8.147 |
+| Largest departure from the tester's point (%) | -0.98 | +1.56 | -1.62 | +2.19 |
+| Anode alone (%) | -0.98 | -0.94 | -0.80 | -1.24 |
+
+The cathode moves node A through the switch's drain-induced barrier
+lowering, which the 0.2 um switch and the divider's DC share of 0.10 keep
+small. The largest departure at ff comes from the supply, the temperature
+and the laser-side switch's leakage with the data low, which falls when
+cold and which the sense replica cannot see.
+
+### 6.2 Supply rejection
+
+The supply bench holds the data high and steps VDD by 50 mV in 100 ps, then
+back. Each figure is the larger of the two steps, as a share of the
+modulation current before the step (supply bench, extracted core).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode | Budget |
+|---|---|---|---|---|---|---|
+| At once (%) | +18.1 | +19.6 | +16.0 | +19.2 | +19.1 | ±15 |
+| 20 ns after the step (%) | +0.11 | +0.19 | +0.52 | +0.08 | +0.06 | ±2 |
+| Settled (%) | +0.24 | +0.17 | +0.23 | +0.22 | +0.19 | ±1 |
+
+The at-once figure misses its budget. The switch gates' high level follows
+VDD through the predriver and the followers, so node A rises about 44 mV,
+and the divider passes 0.37 of that to the tail gate before the mirror or
+the feed-forward can act. VGT and the IREF pin are held against VDD, so the
+current recovers within a few ns.
 
 ## 7. Eye and jitter
 
