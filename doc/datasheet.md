@@ -352,14 +352,16 @@ than 0.03 ps (model, PRBS7 record without jitter).
 
 The core (switch pair, 20 tail units with dummies, both replicas with their
 off partners, dividers and speed-up capacitors) is drawn by `layout/core.py`,
-a klayout.db script, as a 62.7 um x 129.2 um cell (8105 um2). The switch's
+a klayout.db script, as a 67.1 um x 145.8 um cell (9790 um2). The switch's
 fingers carry the replica switches at their centre. The 20 tail units and
 both replica tail units sit in one row of two halves around a central
 substrate tap, with the replica units beside the centre and a dummy at each
 end of each half, so the replicas share the main array's centroid.
 `signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and
-Magic's rules), LVS and extraction. Its extraction puts 401 fF of wiring on
-A, 140 fF on TG, 97 fF on OUT and 105 fF on OUTB.
+Magic's rules), LVS and extraction. The extracted core of the sign-off run
+carries 469 fF on A, 182 fF on TG, 114 fF on OUT and 122 fF on OUTB
+(every extracted capacitor on the net, couplings counted on both of their
+nets).
 
 ![The drawn core](core_layout.png)
 
@@ -432,18 +434,18 @@ The macro stores no trim. RST_N restores code 18 and TEST = 0, so the
 transceiver must store each part's code and write it with TEST = 0 after
 every reset, before the laser is used.
 
-The IREF pin is held at 0.76 VDD by the mirror's pin amplifier and leaves
-the transceiver's reference source at least 346 mV at code 18 (ss_cold,
-sense bench, extracted core) and at least 310 mV at every code and corner (DC operating
-points of codes 0 to 31, schematic, sortail design notes, section 19).
+The IREF pin is held at PINREF by the mirror's pin amplifier and leaves
+the transceiver's reference source at least 347 mV at code 18 (ss_cold,
+sense bench, extracted core).
 
-The trimmed current follows the laser's anode through the cathode level,
-because the cathode moves node A through the switch's DIBL. At ff a part
-trimmed with a 3.0 V anode and run from a 2.85 V rail gives 7.33 mA at
-1.89 V, -20 C and 7.39 mA at 1.71 V, 85 C, below the 7.52 mA limit (trim
-bench at crossings of the ranges, extracted core, sortail design notes,
-section 22). The tester should therefore trim at the application's anode
-voltage.
+IBIAS must be present whenever VDD is. With VDD and IREF up and IBIAS
+absent, the pin amplifier and the VGT buffer are unbiased, VGT floats up
+toward node A, and the laser-side switch sinks 24 to 33 mA (DC operating
+points, schematic, design review row M4). No clamp is in this release.
+
+A part trimmed at the tester's 3.0 V anode keeps its current within the
+drift of section 6.1 at the application's anode, so the tester need not
+trim at the application's anode voltage.
 
 ## 11. Limitations
 
