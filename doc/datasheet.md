@@ -435,7 +435,7 @@ transceiver must store each part's code and write it with TEST = 0 after
 every reset, before the laser is used.
 
 The IREF pin is held at PINREF by the mirror's pin amplifier and leaves
-the transceiver's reference source at least 347 mV at code 18 (ss_cold,
+the transceiver's reference source at least 394 mV at code 18 (ss_cold,
 sense bench, extracted core).
 
 IBIAS must be present whenever VDD is. With VDD and IREF up and IBIAS
