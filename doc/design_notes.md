@@ -3,9 +3,12 @@
 Each entry is a failure met while building the circuit: what failed, its
 cause and its fix. Figures name the run that gave them. "Device sweep" means
 a one-off ngspice run of single devices on the kit's models, outside the
-benches. Sections 1 to 13 come from the first circuit and 14 onward from the
-work that closed the corners and drew the core, so a later section's sizes
-replace an earlier one's.
+benches. Sections 1 to 13 come from the first circuit, 14 to 31 from the
+work that closed the corners and drew the core and brought the model, and
+32 onward from the work on a production part's margins (the cathode's pull,
+the gate edges, supply rejection and the divider's share), so a later
+section's sizes replace an earlier one's. The mirror of section 36 replaces
+the pin amplifier and 0.76 VDD reference of sections 10 and 19 to 21.
 
 ## 1. Headroom chain short of the planned budget
 
