@@ -872,3 +872,44 @@ to 7.9% at the five corners (model bench, extracted core). The PRBS7
 deterministic jitter is 17.0 to 28.2 ps, up from 14.4 to 24.2 ps with the
 compensated divider, because the tail gate's 1.5 ns settling carries each
 edge's dip into the next bits.
+
+## 40. Crossing runs of the margins work
+
+Each block's shortest benches ran once more at the crossings of the
+specification's ranges that the locked corners do not pair (the benches of
+`make crossings`, benches/crossings.toml, extracted core, one run each, no
+mismatch, on the design as it now stands). The table replaces section 22's.
+
+| Crossing | Rise / fall (ps) | Overshoot (%) | Ratio error (%) | Phase margin (deg) | Trimmed current (mA) | Tail margin (mV) | Drift, all / anode (%) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -20 C, res and cap low, 2.85 V | 70.3 / 97.3 | 2.45 | -0.90 | 79.2 | 7.858 | 129.9 | +1.79 / -0.87 |
+| ff, 1.89 V, -20 C, res and cap high, 3.15 V | 53.7 / 89.6 | 5.96 | +0.31 | 79.9 | 8.105 | 407.7 | +1.53 / -1.30 |
+| ff, 1.71 V, 85 C, res and cap low, 2.85 V | 81.1 / 108.5 | 2.22 | -4.38 | 83.4 | **7.527** | 261.5 | **-3.24** / -0.96 |
+| ff, 1.89 V, 85 C, res and cap low, 3.15 V | 77.7 / 106.8 | 2.65 | -4.13 | 83.2 | 7.713 | 426.8 | **-2.89** / -1.08 |
+| ss, 1.71 V, -20 C, res and cap high, 3.15 V | 62.0 / 98.3 | 5.14 | +0.60 | 80.1 | 8.112 | 141.2 | +1.56 / -0.94 |
+| ff, 1.89 V, -20 C, res and cap low, 2.85 V | 62.7 / 88.1 | 3.39 | -1.10 | 77.8 | 7.754 | 394.8 | +2.19 / -1.24 |
+
+Every bench decided every bit right, and the overshoot is at most 5.96%,
+inside the 6.5% budget at every anode level (review finding H6). The
+cathode's pull is mended: the crossing that gave 7.33 mA now gives
+7.754 mA (the locked corner ff_low_anode).
+
+**Failed.** At ff, 85 C the trimmed current sits at the specification's
+edge: 7.527 mA at 1.71 V with a 2.85 V anode, and 10 of 20 mismatch samples
+fall below 7.52 mA, down to 7.378 mA (trim bench at ff_low_anode with
+`--at temp=85 --at vdd=1.71`, 20 samples, extracted core). A review run on
+the schematic before the divider's change had found 2 of 20 (review row
+M1).
+
+**Cause.** The laser-side switch leaks with the data low. At ff and 85 C
+the gates swing little and the subthreshold slope is shallow, so the low
+level rises and the step shrinks, which the sense replica cannot see: the
+ratio error is -4.4% there and the fixed code drifts -3.2% from the
+tester's point (review rows G4 and M1).
+
+**Attempt.** Predriver loads of 46 ohm instead of 40 ohm (15% more swing)
+gave 7.752 mA at that crossing and a -2.7% ratio error, but 8.31%
+overshoot at ff, 1.89 V, -20 C with res and cap high and 6.09% at ss_cold
+(corner bench, scratch copy), over the specification's 8%. The swing
+follows the poly's corner, so it cannot grow at ff, 85 C alone. The case is
+listed in signoff/pending and not mended in this release.
