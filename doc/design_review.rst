@@ -364,8 +364,9 @@ netlists.
    * - H6
      - ss, 1.71 V, -20 C with a 3.15 V anode overshoots 7.40%.
      - may miss a binding row
-     - The gate drive of H2 and the divider of H4 bring it under 6.5%
-       (crossing runs, design notes, section 22).
+     - The gate drive of H2 and the divider of H4 bring it to 5.14%, and
+       5.96% is the worst crossing (crossing runs, design notes, section
+       40).
      - corner bench at every corner and at the crossings
    * - P1
      - A cascode on the switch leaves its drain near 0.55 V at ss_cold
@@ -396,9 +397,12 @@ netlists.
        20 mismatch samples give -6.43% and -6.57% of 8 mA. The ratio's
        sigma is 1.64%, and the drift takes up to 2.5% of the 6%.
      - misses a binding row at a crossing
-     - The divider of H4 cuts the drift. The trim bench with 20 mismatch
-       samples at that crossing is in the design notes, section 40.
-     - trim bench at the crossing ff_hot_low_supply with samples
+     - Not mended. On the extracted core with the divider of H4 the
+       nominal part gives 7.527 mA there and 10 of 20 samples fall below
+       7.52 mA, because the laser-side switch leaks with the data low at
+       the small hot ff swing. A 15% larger swing mends it but overshoots
+       8.3% at ff with res high (design notes, section 40). Listed.
+     - trim bench at that crossing with 20 samples; listed in signoff/pending
    * - M2
      - The plan's own figures miss its drift budgets: +3.0% from the
        tester to ff_cold, -1.65% for the anode alone.
