@@ -264,16 +264,18 @@ current recovers within a few ns.
 
 ### 7.1 The model
 
-The model (sortail/model.py) runs the laser current from five block
+The model (sortail/model.py) runs the laser current from block
 characteristics that the model bench measures on the transistors at the
 same corner, through the same kit models and netlists as every other bench.
 
 | Part | Equation | Parameters and their run |
 |---|---|---|
 | Gate drive | v_G(t) = V_L + (V_H - V_L) (b_0 + sum of ± h(t - t_k)) | each gate's response h to one rising and one falling input edge, from a step run of the whole driver |
-| Switches | i_P = f_P(v_GP - v_A), i_N = f_N(v_GN - v_A) | each switch's current against its gate-source voltage, from a DC sweep of the input |
-| Node A | C_A dv_A/dt = i_P + i_N - I_T(v_A) | tail line I_T = I_T0 + g_T (v_A - v_A0) from the same sweep, C_A from node A's AC admittance at 5 to 20 GHz |
-| Laser | tau_L di_L/dt = i_P + I_B - i_L | tau_L from a one-pole fit of the cathode's AC response (laser, pad and drains) |
+| Switches | i_P = f_P(v_GS) + g_D(v_GS) R (f_P + I_B - i_L), i_N = f_N(v_GN - v_A) | each switch's current against its gate-source voltage, from a DC sweep of the input; the laser-side drain conductance g_D from a second sweep with the anode 0.1 V higher |
+| Drain charge | i_D = i_P - C_D dv_GS/dt | C_D from the laser-side drain's transadmittance at the crossing, node A and the cathode held |
+| Node A | C_A dv_A/dt = i_P + i_N - I_T | C_A from node A's AC admittance at 5 to 20 GHz |
+| Tail | I_T = I_T0 + g_m Δv_TG + (g_T - g_m k_DC) Δv_A, Δv_TG = k_AC Δv_A + (k_DC - k_AC) LP(Δv_A) | tail line g_T from the DC sweep; k_DC, k_AC and the pole of LP fitted to TG over A from the AC run; g_m from an operating point with 10 uA forced into TG |
+| Laser | tau_L di_L/dt = i_D + I_B - i_L | tau_L from a one-pole fit of the cathode's AC response (laser, pad and drains) |
 | DAC | I_mod(code) = I_mod(0) - sum of set bits' weights | operating points at code 0 and each bit alone |
 
 Random jitter is an estimate, because ngspice has no periodic noise
