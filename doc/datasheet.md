@@ -455,9 +455,12 @@ The items below are listed in signoff/pending or are stretch targets.
 
 | Item | Figure | Target | Run |
 |---|---|---|---|
-| Trimmed current at ff with a 2.85 V anode after a 3.0 V trim | 7.33 mA | 7.52 mA | trim bench at the crossings, extracted core, outside CI |
-| Switched tail's gain on the slower edge at equal overshoot | 0.62% (tt), 1.61% (ss_hot) | 10% (design target) | constant bench, schematic core |
+| Current jump at once after a 50 mV, 100 ps supply step | 16.0 to 19.6% | 15% (design budget) | supply bench, extracted core |
+| Trimmed current at ff, 1.71 V, 85 C, 2.85 V anode, 20 mismatch samples | 7.378 to 7.968 mA, 10 below 7.52 mA | 7.52 mA | trim bench at that crossing, extracted core, outside CI |
+| Switched tail's gain on the slower edge at equal overshoot | 2.77% (tt), 3.37% (ss_hot) | 10% (design target) | constant bench, schematic core |
+| Switch-gate edges at ss_hot | 126.6 ps up, 115.6 ps down | 90 ps (design budget) | corner bench, extracted core |
+| Fall at ss_hot | 114.7 ps | 100 ps (design budget) | corner bench, extracted core |
+| PRBS7 deterministic jitter | 17.0 to 28.2 ps | 20 ps (design budget), 25 ps (stretch) | model bench, model |
+| Core supply current at tt | 17.04 mA | 16 mA (design target) | typ bench, extracted core |
 | ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) | mux deck, schematic |
-| Fall at ss_hot | 117.6 ps | 110 ps (design budget) | corner bench, extracted core |
-| Overshoot at ss_cold | 6.62% | 6.5% (design budget) | corner bench, extracted core |
-| PRBS7 deterministic jitter | 27.3 ps at ss_hot | 25 ps (stretch) | model bench, model |
+| Laser-side current with IBIAS absent | 24 to 33 mA | none | DC operating points, schematic, design review row M4 |
