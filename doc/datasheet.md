@@ -113,48 +113,54 @@ given, a 2 mA bias sink and a 0.1 pF pad on the cathode. The data source has
 ## 4. Electrical characteristics
 
 The table gives each characteristic's least, typical (tt) and greatest
-value over the four corners, from the run named. The limits are the
+value over the five corners, from the run named. The limits are the
 specification's.
 
 | Characteristic | Limit | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Modulation current after trim | 7.52 to 8.48 | 7.715 | 7.906 | 8.116 | mA | trim | extracted |
-| Modulation current after trim, 30 mismatch samples at tt | 7.52 to 8.48 | 7.632 | 7.913 (mean) | 8.216 | mA | trim | extracted |
-| Modulation current at reset code 18, untrimmed | reported | 7.816 | 8.008 | 8.427 | mA | sense | extracted |
-| Same, 30 mismatch samples at tt | reported | 7.735 | 8.029 (mean) | 8.351 | mA | sense | extracted |
-| Rise, 10 to 90% | 150 (stretch 100) | 57.7 | 67.0 | 74.0 | ps | corner | extracted |
-| Fall, 10 to 90% | 150 | 89.0 | 102.2 | 117.6 | ps | corner | extracted |
-| Overshoot, share of the step | 8 | 2.16 | 3.59 | 6.62 | % | corner | extracted |
-| Sense ratio error before trim | ±8 | -2.20 | -1.61 | 0.99 | % | sense | extracted |
-| Sense ratio error, 30 mismatch samples at tt | ±8 | -4.75 | -1.22 (mean) | 2.26 | % | sense | extracted |
-| Core supply current, less both switch branches | 18 at tt | | 11.06 | | mA | typ | extracted |
-| Tail margin above Vdsat, trimmed, normal mode | 100 at ss_cold | 127.4 | 307.5 | 483.4 | mV | trim | extracted |
-| Mirror loop phase margin | 60 | 79.8 | 81.7 | 85.0 | deg | loop | extracted |
-| IREF pin below VDD, code 18 | | 346 | 453 | 521 | mV | sense | extracted |
+| Modulation current after trim | 7.52 to 8.48 | 7.754 | 7.931 | 7.963 | mA | trim | extracted |
+| Modulation current after trim, 30 mismatch samples at tt | 7.52 to 8.48 | 7.631 | 7.927 (mean) | 8.319 | mA | trim | extracted |
+| Modulation current at reset code 18, untrimmed | reported | 7.969 | 8.043 | 8.164 | mA | sense | extracted |
+| Same, 30 mismatch samples at tt | reported | 7.729 | 8.032 (mean) | 8.322 | mA | sense | extracted |
+| Rise, 10 to 90% | 150 (stretch 100) | 60.2 | 65.6 | 77.5 | ps | corner | extracted |
+| Fall, 10 to 90% | 150 | 87.7 | 99.1 | 114.7 | ps | corner | extracted |
+| Overshoot, share of the step | 8 | 3.10 | 4.20 | 4.71 | % | corner | extracted |
+| Sense ratio error before trim | ±8 | -1.10 | -0.93 | 0.55 | % | sense | extracted |
+| Sense ratio error, 30 mismatch samples at tt | ±8 | -4.32 | -0.87 (mean) | 3.71 | % | sense | extracted |
+| Core supply current, less both switch branches | 18 at tt | | 17.04 | | mA | typ | extracted |
+| Tail margin above Vdsat, trimmed, normal mode | 100 at ss_cold | 136.5 | 278.8 | 401.7 | mV | trim | extracted |
+| Mirror loop phase margin | 60 | 77.8 | 80.8 | 84.5 | deg | loop | extracted |
+| IREF pin below VDD, code 18 | | 394 | 553 | 686 | mV | sense | extracted |
 | Bits decided wrongly, PRBS7 | 0 at tt | | 0 | | | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | 0 | 0 | | corner | extracted |
-| Model rise against the transistors | 15 | 8.7 | 10.5 | 11.3 | % | model | model |
-| Deterministic jitter, PRBS7 | stretch 25 | 17.2 | 21.5 | 27.3 | ps | model | model |
+| Model rise against the transistors | 15 | 2.9 | 4.0 | 7.9 | % | model | model |
+| Deterministic jitter, PRBS7 | stretch 25 | 17.0 | 22.3 | 28.2 | ps | model | model |
+| Current at the reset code, from the tester's point | ±2.5 (budget) | -1.62 | -0.98 | +2.19 | % | drift | extracted |
+| Same, anode alone | ±1.5 (budget) | -1.24 | -0.98 | -0.80 | % | drift | extracted |
+| 50 mV supply step, at once | ±15 (budget) | +16.0 | +18.1 | +19.6 | % | supply | extracted |
 
-The sigma of the 30 trimmed samples is 0.138 mA, that of the sense ratio
-error 1.64 points. The supply current counts the sense replica's 0.4 mA in
+The sigma of the 30 trimmed samples is 0.150 mA, that of the sense ratio
+error 1.75 points. The supply current counts the sense replica's 0.4 mA in
 normal mode. The deterministic jitter misses its stretch target at ss_cold
-(27.0 ps) and ss_hot (27.3 ps), which gates nothing.
+(27.0 ps) and ss_hot (28.2 ps), which gates nothing. The last three rows
+are the project's own design budgets, not the specification's limits.
 
 Each corner's edges and levels are given below (extracted core).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| Rise (ps) | 67.0 | 57.7 | 74.0 | 64.3 | corner |
-| Fall (ps) | 102.2 | 96.9 | 117.6 | 89.0 | corner |
-| Overshoot (%) | 3.59 | 6.62 | 5.19 | 2.16 | corner |
-| Tail gate dip (mV) | 11.4 | 15.0 | 14.4 | 8.7 | corner |
-| Dip delay after the gates cross (ps) | 14.5 | 16.9 | 20.3 | 14.0 | corner |
-| Switch gate high (V) | 1.145 | 1.008 | 1.048 | 1.243 | sense |
-| Node A (V) | 0.421 | 0.226 | 0.290 | 0.575 | sense |
-| Tail gate TG (V) | 0.637 | 0.688 | 0.645 | 0.630 | sense |
-| VGT (V) | 0.709 | 0.842 | 0.763 | 0.649 | sense |
-| IREF pin (V) | 1.347 | 1.364 | 1.328 | 1.369 | sense |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode | Run |
+|---|---|---|---|---|---|---|
+| Rise (ps) | 65.6 | 63.6 | 77.5 | 60.2 | 62.7 | corner |
+| Fall (ps) | 99.1 | 98.6 | 114.7 | 87.7 | 88.1 | corner |
+| Overshoot (%) | 4.20 | 4.71 | 4.43 | 3.10 | 3.39 | corner |
+| Switch gate rise (ps) | 108.0 | 112.4 | 126.6 | 96.3 | 97.8 | corner |
+| Switch gate fall (ps) | 94.3 | 97.0 | 115.6 | 80.8 | 82.4 | corner |
+| Tail gate dip (mV) | 14.2 | 16.3 | 16.4 | 11.6 | 12.4 | corner |
+| Dip delay after the gates cross (ps) | 21.4 | 22.4 | 26.3 | 17.5 | 21.2 | corner |
+| Switch gate high (V) | 1.141 | 1.018 | 1.055 | 1.235 | 1.235 | sense |
+| Node A (V) | 0.392 | 0.236 | 0.299 | 0.494 | 0.487 | sense |
+| Tail gate TG (V) | 0.638 | 0.689 | 0.646 | 0.630 | 0.629 | sense |
+| VGT (V) | 0.665 | 0.739 | 0.684 | 0.645 | 0.645 | sense |
+| IREF pin (V) | 1.247 | 1.316 | 1.287 | 1.204 | 1.205 | sense |
 
 The sense bench's levels are taken from its transient in a run of ones, in
 test mode at code 18.
@@ -172,16 +178,19 @@ the 32-bit pattern.
 
 | Figure | tt, switched | tt, constant | ss_hot, switched | ss_hot, constant |
 |---|---|---|---|---|
-| Predriver tail current (mA) | 3.60 | 3.60 | 3.60 | 3.42 |
-| Rise (ps) | 62.7 | 59.7 | 68.0 | 67.5 |
-| Fall (ps) | 96.8 | 97.4 | 110.9 | 112.7 |
-| Overshoot (%) | 3.47 | 3.57 | 4.62 | 4.33 |
+| Predriver tail current (mA) | 4.50 | 3.91 | 4.50 | 3.83 |
+| Rise (ps) | 60.8 | 59.9 | 71.3 | 69.6 |
+| Fall (ps) | 94.6 | 97.3 | 109.0 | 112.8 |
+| Overshoot (%) | 4.04 | 3.82 | 4.11 | 4.29 |
 
 At equal overshoot the switched tail shortens the slower edge, the fall, by
-0.62% at tt and 1.61% at ss_hot (constant bench, schematic). The design
-target was 10%. The dip that the divider passes to the tail gate is 9 to
-15 mV (section 4), and larger shares traded the overshoot at ss_cold for
-the fall at ss_hot (sortail design notes, section 17).
+2.77% at tt and 3.37% at ss_hot, and the rise is 1.4 to 2.4% longer
+(constant bench, schematic). The design target was 10%. The fall's last
+part is the cathode recharging through the laser's 20 ohm and 0.53 pF after
+the switch is off, which no tail current can speed, so the gain follows
+the divider's share at the crossover and levels off as it grows (sortail
+design notes, sections 17 and 38). The dip that the divider passes to the
+tail gate is 11.6 to 16.4 mV (section 4).
 
 ![Switched and constant tail at equal overshoot](constant.png)
 
@@ -197,19 +206,19 @@ with the corner's process and passives at the tester's 1.8 V, 27 C and
 temperature and anode. The table gives its figures (trim bench, extracted
 core).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Code found | 19 | 19 | 19 | 21 |
-| Sense current at the code (uA) | 401.7 | 398.9 | 398.9 | 400.1 |
-| Residual at the tester (%) | 0.42 | -0.28 | -0.28 | 0.02 |
-| Modulation current, normal mode (mA) | 7.906 | 7.793 | 7.715 | 8.116 |
-| Change from test mode (%) | 0.004 | 0.006 | 0.009 | 0.002 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
+|---|---|---|---|---|---|
+| Code found | 19 | 19 | 19 | 20 | 20 |
+| Sense current at the code (uA) | 400.4 | 399.7 | 399.7 | 397.5 | 397.5 |
+| Residual at the tester (%) | 0.11 | -0.08 | -0.08 | -0.64 | -0.64 |
+| Modulation current, normal mode (mA) | 7.931 | 7.963 | 7.858 | 7.945 | 7.754 |
+| Change from test mode (%) | 0.084 | 0.059 | 0.079 | 0.072 | 0.072 |
 
 The DAC subtracts code times 5.5 uA from IREF. The model bench measures the
 modulation current at code 0 and with each bit alone from transistor
 operating points, and the curve below is the model's sum of those bit
-weights. Each step is 0.98 to 1.49% of the current, the current spans 9.61
-to 10.33 mA at code 0 and 6.54 to 7.16 mA at code 31, and the curve is
+weights. Each step is 1.04 to 1.54% of the current, the current spans 9.77
+to 10.08 mA at code 0 and 6.61 to 6.78 mA at code 31, and the curve is
 monotonic at every corner (model bench, operating points with the
 extracted core).
 
@@ -232,7 +241,7 @@ alone.
 | Figure | tt | ss_cold | ss_hot | ff_cold, ff_low_anode |
 |---|---|---|---|---|
 | At the tester's point (mA) | 8.024 | 8.082 | 8.082 | 7.972 |
-| Anode 2.85 / 3.0 / 3.15 V (mA) | 7.945 / 8.024 / 8.099 | 8.058 / 8.134 / 8.208 | 7.952 / 8.015 / 8.076 | 7.952 / 8.052 / 8.147 |
+| Anode 2.85 / 3.0 / 3.15 V (mA) | 7.945 / 8.024 / 8.099 | 8.058 / 8.134 / 8.208 | 7.951 / 8.015 / 8.076 | 7.952 / 8.052 / 8.147 |
 | Largest departure from the tester's point (%) | -0.98 | +1.56 | -1.62 | +2.19 |
 | Anode alone (%) | -0.98 | -0.94 | -0.80 | -1.24 |
 
@@ -288,17 +297,23 @@ level. Total jitter at a bit error ratio of 1e-12 is DJ + 2 x 7.034 RJ.
 The fitted parameters at each corner are given below (model bench, from
 transistor runs with the extracted core).
 
-| Parameter | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Gate rise, 10 to 90% (ps) | 108.5 | 108.5 | 120.9 | 98.0 |
-| Gate fall, 10 to 90% (ps) | 134.2 | 130.8 | 154.3 | 116.0 |
-| Gate swing (mV) | 246 | 279 | 289 | 213 |
-| Switch transconductance at the table's top (mS) | 68.6 | 70.7 | 60.5 | 76.4 |
-| Tail current on its line (mA) | 7.61 | 7.13 | 7.26 | 8.36 |
-| Tail conductance to node A (mS) | 30.5 | 33.9 | 27.5 | 34.9 |
-| Node A capacitance (pF) | 1.51 | 1.88 | 1.90 | 1.17 |
-| Cathode time constant (ps) | 17.4 | 17.8 | 17.9 | 16.7 |
-| Output current noise (uA rms) | 9.06 | 8.21 | 8.59 | 9.51 |
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
+|---|---|---|---|---|---|
+| Gate rise, 10 to 90% (ps) | 107.9 | 112.2 | 125.9 | 96.2 | 97.7 |
+| Gate fall, 10 to 90% (ps) | 93.8 | 96.5 | 114.7 | 80.5 | 82.3 |
+| Gate swing (mV) | 230 | 254 | 267 | 198 | 198 |
+| Switch transconductance at the table's top (mS) | 59.3 | 56.7 | 51.8 | 71.5 | 72.6 |
+| Drain conductance at the table's top (mS) | 1.80 | 1.48 | 1.38 | 2.47 | 2.61 |
+| Drain charge capacitance (pF) | 0.294 | 0.291 | 0.286 | 0.302 | 0.304 |
+| Tail current on its line (mA) | 7.87 | 7.64 | 7.72 | 8.13 | 8.07 |
+| Tail conductance to node A, DC (mS) | 14.5 | 17.5 | 14.0 | 15.8 | 15.7 |
+| Tail transconductance from its gate (mS) | 110 | 113 | 94 | 126 | 125 |
+| Divider share at DC | 0.092 | 0.081 | 0.092 | 0.092 | 0.092 |
+| Divider share at the crossover | 0.374 | 0.420 | 0.412 | 0.346 | 0.346 |
+| Divider time constant (ns) | 1.55 | 1.62 | 1.82 | 1.35 | 1.35 |
+| Node A capacitance (pF) | 1.98 | 2.32 | 2.38 | 1.63 | 1.63 |
+| Cathode time constant (ps) | 19.0 | 19.3 | 19.4 | 18.5 | 18.6 |
+| Output current noise (uA rms) | 16.92 | 17.02 | 15.36 | 17.99 | 16.85 |
 
 ### 7.2 Model against the transistors
 
@@ -308,21 +323,21 @@ extracted core. Its transistor run holds TRIM and TEST by
 sources rather than through the register, so its figures differ from the
 corner bench's by up to 0.4 ps.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Rise, model (ps) | 73.6 | 63.4 | 79.1 | 71.6 |
-| Rise, transistors (ps) | 66.6 | 57.1 | 72.8 | 64.3 |
-| Rise error (%) | 10.5 | 11.0 | 8.7 | 11.3 |
-| Fall, model (ps) | 92.3 | 85.3 | 106.4 | 79.8 |
-| Fall, transistors (ps) | 101.9 | 96.4 | 116.6 | 89.0 |
-| Overshoot, model (%) | 1.92 | 4.70 | 3.40 | 0.78 |
-| Overshoot, transistors (%) | 3.46 | 6.21 | 4.56 | 2.20 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
+|---|---|---|---|---|---|
+| Rise, model (ps) | 68.1 | 68.5 | 79.8 | 62.9 | 64.4 |
+| Rise, transistors (ps) | 65.4 | 63.5 | 76.9 | 60.3 | 62.6 |
+| Rise error (%) | 4.0 | 7.9 | 3.8 | 4.4 | 2.9 |
+| Fall, model (ps) | 97.3 | 95.8 | 111.5 | 86.4 | 87.2 |
+| Fall, transistors (ps) | 98.9 | 98.4 | 114.1 | 87.6 | 87.8 |
+| Overshoot, model (%) | 4.52 | 6.54 | 4.83 | 4.04 | 4.82 |
+| Overshoot, transistors (%) | 4.05 | 4.67 | 4.02 | 3.00 | 3.36 |
 
-The model's rise is 9 to 11% slow and its fall 9 to 11% fast, and its
-overshoot is 1.2 to 1.5 points lower than the transistors'. The switch
-table holds each point at its DC drain voltage and body bias, and the
-transistors' channel current leads it at the foot of the rise (sortail
-design notes, section 27).
+The model's rise is 2.9 to 7.9% slow and its fall within 3% of the
+transistors', and its overshoot is 0.5 to 1.9 points higher. The drain's
+share of the gate charge and the divider's two shares, each measured at
+the corner, carry most of the edge shape that the DC tables miss (sortail
+design notes, sections 34 and 39).
 
 ![Model and transistors on the 32-bit pattern](model_pattern.png)
 
@@ -334,19 +349,19 @@ Gaussian offset of the RJ estimate, drawn from a fixed seed (7). `make eye
 CORNER=name` runs the same bench at any corner and plots the eye. Every
 figure of the table is the model's.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Deterministic jitter, pk-pk (ps) | 21.5 | 27.0 | 27.3 | 17.2 |
-| Random jitter estimate, rms (ps) | 0.103 | 0.089 | 0.118 | 0.087 |
-| Total jitter at 1e-12 (ps) | 22.9 | 28.3 | 29.0 | 18.4 |
-| Eye width at 1e-12 (ps) | 377.1 | 371.7 | 371.0 | 381.6 |
-| Eye width over the records (ps) | 377.8 | 372.3 | 371.9 | 382.2 |
-| Eye height at the best phase (mA) | 8.014 | 7.894 | 7.812 | 8.445 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
+|---|---|---|---|---|---|
+| Deterministic jitter, pk-pk (ps) | 22.3 | 27.0 | 28.2 | 17.0 | 20.5 |
+| Random jitter estimate, rms (ps) | 0.186 | 0.178 | 0.197 | 0.173 | 0.164 |
+| Total jitter at 1e-12 (ps) | 24.9 | 29.5 | 30.9 | 19.4 | 22.8 |
+| Eye width at 1e-12 (ps) | 375.1 | 370.5 | 369.1 | 380.6 | 377.2 |
+| Eye width over the records (ps) | 376.7 | 372.0 | 370.8 | 382.1 | 378.6 |
+| Eye height at the best phase (mA) | 7.995 | 8.015 | 7.918 | 8.117 | 7.877 |
 
-The eye is open to its full step at mid-bit. The deterministic jitter is
-almost all duty-cycle distortion: at tt the falling edges cross the middle
-level 21.5 ps earlier than the rising ones, while each group spreads by less
-than 0.03 ps (model, PRBS7 record without jitter).
+The eye is open to within 2% of its full step at mid-bit. The
+deterministic jitter comes from the two edges' different delays and from
+the divider's 1.5 ns settling, which carries each edge's dip into the next
+bits (sortail design notes, sections 31 and 39).
 
 ![Model eye at tt](eye_tt.png)
 
