@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -137,3 +138,16 @@ def report(tool, work, errors):
     for name, value in found.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+def command_main(tool, procedure, errors, needs_rtl=True):
+    """A command bench on signoff's header, netlist and run folder; 2 when they are missing."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        print(f"{tool}: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    if needs_rtl and not VVP.is_file():
+        print(f"{tool}: {VVP} is missing, run make rtl", file=sys.stderr)
+        return 2
+    return report(tool, lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                          Path(os.environ["SIGNOFF_DIR"])), errors)

@@ -6,9 +6,8 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from .bench import LINES, VVP, BenchError, check_register, parse_marked, report, run_ngspice
+from .bench import LINES, BenchError, check_register, command_main, parse_marked, run_ngspice
 from .frames import TRIM_RESET, Reset
 from .kit import KitError
 from .trimbench import (TESTER, TESTER_VDD, TESTER_VLASER, conditions, pattern_deck,
@@ -79,17 +78,7 @@ def procedure(header, netlist, folder):
 
 
 def main():
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
-    if missing:
-        print(f"sortail.driftbench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-    if not VVP.is_file():
-        print(f"sortail.driftbench: {VVP} is missing, run make rtl", file=sys.stderr)
-        return 2
-    return report("sortail.driftbench",
-                  lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    Path(os.environ["SIGNOFF_DIR"])),
-                  (BenchError, DriftError, KitError, WaveformError))
+    return command_main("sortail.driftbench", procedure, (BenchError, DriftError, KitError, WaveformError))
 
 
 if __name__ == "__main__":

@@ -385,22 +385,28 @@ def node_capacitance(frequency, admittance, band):
     return value
 
 
+def _in_band(name, frequency, response, band, least):
+    """The points of a complex response that lie in the band, at least least of them."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or not np.all(np.isfinite(response)):
+        raise ModelError(f"{name} needs finite values, one a frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < least:
+        raise ModelError(f"fewer than {least} points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    return frequency[inside], response[inside]
+
+
 def drain_charge(frequency, admittance, band):
     """The drain's share of the gate charge from its transadmittance i_d / v_gs.
 
     A conducting switch gives gm - jwC: a positive real part, and the
     drain's current lagging the gate by C.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
-        raise ModelError("a transadmittance needs finite values, one a frequency")
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 2:
-        raise ModelError(f"fewer than two points between {band[0]:.3g} and {band[1]:.3g} Hz")
-    if not np.all(admittance[inside].real > 0):
+    frequency, admittance = _in_band("a transadmittance", frequency, admittance, band, 2)
+    if not np.all(admittance.real > 0):
         raise ModelError("the drain's transconductance is not positive, so the switch does not conduct")
-    value = float(np.mean(-admittance[inside].imag / (2 * math.pi * frequency[inside])))
+    value = float(np.mean(-admittance.imag / (2 * math.pi * frequency)))
     if not value > 0:
         raise ModelError(f"the drain's charge share comes out as {value:.3g} F")
     return value
@@ -412,14 +418,8 @@ def fit_divider(frequency, share, band, taus=np.logspace(-11, -8, 301)):
     For each trial time constant the two shares are a linear least-squares
     fit, and the time constant with the least residual is kept.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    share = np.asarray(share, dtype=complex)
-    if frequency.shape != share.shape or not np.all(np.isfinite(share)):
-        raise ModelError("a divider fit needs finite shares, one a frequency")
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 4:
-        raise ModelError(f"fewer than four points between {band[0]:.3g} and {band[1]:.3g} Hz")
-    omega, measured = 2 * math.pi * frequency[inside], share[inside]
+    frequency, measured = _in_band("a divider fit", frequency, share, band, 4)
+    omega = 2 * math.pi * frequency
     target = np.concatenate([measured.real, measured.imag])
     best = None
     for tau in taus:

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bench import MARK, BenchError, parse_marked, report, run_ngspice
+from .bench import MARK, BenchError, command_main, parse_marked, run_ngspice
 from .constant import spice_number
 from .kit import KitError
 from .patterns import (PATTERN_DIR, PatternError, make_stream, prbs7, read_stream,
@@ -503,14 +503,7 @@ def procedure(header, netlist, folder):
 
 
 def main():
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
-    if missing:
-        print(f"sortail.modelbench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-    return report("sortail.modelbench",
-                  lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    Path(os.environ["SIGNOFF_DIR"])),
-                  (BenchError, KitError, model.ModelError, PatternError, WaveformError))
+    return command_main("sortail.modelbench", procedure, (BenchError, KitError, model.ModelError, PatternError, WaveformError), needs_rtl=False)
 
 
 if __name__ == "__main__":

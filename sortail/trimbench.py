@@ -10,8 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from .bench import (LINES, MARK, VVP, BenchError, check_register, circuit_lines, parse_marked,
-                    register_readback, report, run_ngspice)
+from .bench import (LINES, MARK, BenchError, check_register, circuit_lines, command_main, parse_marked,
+                    register_readback, run_ngspice)
 from .frames import Reset, frame_word, serial_sources
 from .kit import KitError
 from .patterns import CORNER32, make_stream, stream_source
@@ -184,17 +184,7 @@ def procedure(header, netlist, folder):
 
 
 def main():
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
-    if missing:
-        print(f"sortail.trimbench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-    if not VVP.is_file():
-        print(f"sortail.trimbench: {VVP} is missing, run make rtl", file=sys.stderr)
-        return 2
-    return report("sortail.trimbench",
-                  lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    Path(os.environ["SIGNOFF_DIR"])),
-                  (BenchError, KitError, TrimError, WaveformError))
+    return command_main("sortail.trimbench", procedure, (BenchError, KitError, TrimError, WaveformError))
 
 
 if __name__ == "__main__":
