@@ -55,8 +55,9 @@ XT20  A    TG   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15
 * and shortens the fall: 5.5 um square passes 0.36 of A above 1 GHz against
 * the tail gate's capacitance (AC check at tt, one unit), and the drawing's
 * 5.5 fF from A to TG per unit lifts that to 0.37 on the extracted core. The
-* share falls back to 0.10 within about 0.9 ns at tt, (R_top // R_bot) times
-* the tail gate and the capacitor. The capacitor's top plate (first
+* share settles back to 0.10 with a time constant of about 1.5 ns at tt
+* (the model bench's fit of TG over A), (R_top // R_bot) times the tail
+* gate and the capacitor. The capacitor's top plate (first
 * terminal) is on A, so the bottom plate's substrate capacitance lands on
 * the tail gate and not on node A.
 XRT1   VGT  TG   VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
