@@ -13,7 +13,8 @@ import klayout.db as db
 SWITCH_FINGER_W = 13.0      # XM1, XM2
 SWITCH_FINGERS  = 40
 SWITCH_L        = 0.2
-REPLICA_FINGERS = 2         # XMR, XMB, XMRO, XMBO, fingers of SWITCH_FINGER_W
+REPLICA_FINGERS = 2         # XMR, XMB, fingers of SWITCH_FINGER_W
+OFF_FINGERS     = 4         # XMRO, XMBO, twice the replica unit
 TAIL_UNITS      = 20        # XT1 to XT20, besides XTR and XTB
 TAIL_FINGER_W   = 35.0
 TAIL_FINGERS    = 2
@@ -243,10 +244,10 @@ def switch_row(sheet, y0):
         return strips
 
     # each replica with its off partner on the outer side, sharing a source
-    replica_r = (unit("OUTB", "VL", "AR", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
+    replica_r = (unit("OUTB", "VL", "AR", OFF_FINGERS, DRAIN_SD, SOURCE_SD)
                  + unit("SNS", "VH", "AR", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD, first=False))
     replica_b = (unit("XREF", "VH", "AB", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD)
-                 + unit("OUTB", "VL", "AB", REPLICA_FINGERS, DRAIN_SD, SOURCE_SD, first=False))
+                 + unit("OUTB", "VL", "AB", OFF_FINGERS, DRAIN_SD, SOURCE_SD, first=False))
     gaps = [SPLIT_GAP, VH_GAP, SPLIT_GAP]
     islands = row([half(halves[0]), replica_r, replica_b, half(halves[1])], SWITCH_L, gaps)
     y1 = y0 + width
@@ -325,8 +326,8 @@ def switch_row(sheet, y0):
     sheet.label("met1", "GN", x0 + 0.5, sum(gn) / 2)
 
     # replica gates, one bar across both units
-    first = 1 + 2 * REPLICA_FINGERS
-    sheet.rect("poly", islands[1]["items"][first]["x0"], bar0, islands[2]["items"][first - 2]["x1"], bar1)
+    first, last = 1 + 2 * OFF_FINGERS, 2 * REPLICA_FINGERS - 1
+    sheet.rect("poly", islands[1]["items"][first]["x0"], bar0, islands[2]["items"][last]["x1"], bar1)
     middle = (islands[1]["x1"] + islands[2]["x0"]) / 2
     gate_contact(sheet, middle, pad_y)
     via_pad(sheet, middle, pad_y, top)
@@ -335,7 +336,7 @@ def switch_row(sheet, y0):
     # off partners' gates, each its own bar, joined on the VL line in met1
     pads = []
     for island, first in ((islands[1], 1), (islands[2], 1 + 2 * REPLICA_FINGERS)):
-        gates = island["items"][first:first + 2 * REPLICA_FINGERS - 1]
+        gates = island["items"][first:first + 2 * OFF_FINGERS - 1]
         middle = (gates[0]["x0"] + gates[-1]["x1"]) / 2
         sheet.rect("poly", gates[0]["x0"], bar0, gates[-1]["x1"], bar1)
         gate_contact(sheet, middle, pad_y)

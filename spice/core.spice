@@ -126,11 +126,14 @@ XCB20   A    TG   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * divider unit, biased at every moment. Its drain SNS goes to the mux.
 XMR    SNS  VH   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 +      ad=3.77 as=7.54 pd=27.2 ps=54.4
-* Off partner on VL, the switch gates' low level. It takes the share of the
-* tail that the main off switch takes (about 1% at tt), so the ratio does
-* not carry it. Its drain returns on OUTB, as the main off switch's does.
-XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
-+      ad=3.77 as=7.54 pd=27.2 ps=54.4
+* Off partner on VL, the switch gates' low level, at twice the unit. The
+* laser's step loses the off switch's leakage twice, once from the tail
+* while the data is high and once more in the laser's low level while the
+* data is low, so the replica subtracts it twice (1% at tt, 3.4% at ff,
+* 85 C, 1.71 V, corner bench). Its drain returns on OUTB, as the main off
+* switch's does.
+XMRO   OUTB VL   AR   VSS  sky130_fd_pr__nfet_01v8_lvt  w=52 l=0.2 nf=4
++      ad=7.54 as=11.31 pd=54.4 ps=81.6
 XTR    AR   TGR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTR   VGT  TGR  VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
 XRBR   TGR  AR   VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
@@ -143,8 +146,9 @@ XCBR   AR   TGR  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * replica's drain level never reaches the bias.
 XMB    XREF VH   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
 +      ad=3.77 as=7.54 pd=27.2 ps=54.4
-XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=26 l=0.2 nf=2
-+      ad=3.77 as=7.54 pd=27.2 ps=54.4
+* off partner at twice the unit, as the sense replica's
+XMBO   OUTB VL   AB   VSS  sky130_fd_pr__nfet_01v8_lvt  w=52 l=0.2 nf=4
++      ad=7.54 as=11.31 pd=54.4 ps=81.6
 XTB    AB   TGB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=70 l=0.35 nf=2 ad=10.15 as=20.3 pd=70.6 ps=141.2
 XRTB   VGT  TGB  VSS  sky130_fd_pr__res_high_po w=0.69 l=7.97
 XRBB   TGB  AB   VSS  sky130_fd_pr__res_high_po w=0.69 l=80.63
