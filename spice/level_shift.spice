@@ -115,6 +115,18 @@ CWGPF  GPF  VSS  10f
 CWGNF  GNF  VSS  10f
 CWVH   VH   VSS  10f
 CWVL   VL   VSS  10f
+* Steered sinks' lines at 0.1 fF/um, met1 0.5 um wide over field (the
+* kit's 25.8 aF/um2 and 40.6 aF/um an edge)
+* edge follower across to the far pair gate, about 50 um
+CWEP   EP   VSS  5f
+CWEN   EN   VSS  5f
+* pair sources to the tail's 20 fingers, a 2 um strap over 30 um at 0.13 fF/um
+CWKS   KS   VSS  4f
+* replica edge followers to the replica pair, about 20 um
+CWEH   EH   VSS  2f
+CWEL   EL   VSS  2f
+* replica pair sources to XKR, about 15 um
+CWKR   KR   VSS  1.5f
 
 * ---------------------------------------------------------------- gate damping
 * 20 ohm (0.4 squares) between each follower and its switch gate. The

@@ -300,5 +300,36 @@ XW4    IREF TRIM4 N4  VSS  sky130_fd_pr__nfet_01v8  w=6.72 l=0.15 ad=1.949 as=1.
 
 * ---------------------------------------------------------------- wire loads
 CWX    IREF VSS  30f
+* Lines added with the folded amplifier and PINREF at 0.1 fF/um, met1 or
+* met2 0.5 um wide over field (the kit's area and fringe capacitance)
+* fold output to the native buffer's gate, about 80 um
+CWBUFG BUFG   VSS  8f
+* mirror node to XRL, XRG and XRC, about 40 um
+CWOA   OA     VSS  4f
+* pair drains up to the pfet sources and cascodes in their n-well, about 40 um
+CWFA   FA     VSS  4f
+CWFB   FB     VSS  4f
+* XRG to XMB's gate and XCFF, about 30 um
+CWMBG  MBG    VSS  3f
+* multiplier output to XCREF and the pair gate XNB, about 60 um
+CWPIN  PINREF VSS  6f
+* multiplier tap to XRZT, XRZB and the bias cascode XBSC, about 80 um
+CWZG   ZG     VSS  8f
+* feed to its native cascode, about 15 um between unlike devices
+CWPSC  PSC    VSS  1.5f
+* native cascode to XRPC and XPOC's gate, about 40 um
+CWPCG  PCG    VSS  4f
+* XPD to XRPC and XPO's gate, about 30 um
+CWPRD  PRD    VSS  3f
+* XPO to its cascode XPOC, about 10 um
+CWPOC  POC    VSS  1f
+* filtered bias to XCF and the gates of XBS, XPS and XPSC, about 60 um
+CWVBNF VBNF   VSS  6f
+* XBS to its lvt cascode XBSC, about 10 um
+CWBSC  BSC    VSS  1f
+* cascode gate line to XRCAS, XCCP, XCA and XCB, about 80 um
+CWVCP  VCP    VSS  8f
+* source gate line to XBD, XRCAS, XCBP, XPA and XPB, about 80 um
+CWVBP  VBP    VSS  8f
 
 .ends mirror_dac
