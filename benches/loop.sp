@@ -29,7 +29,7 @@ VT0    trim0 0 0
 VTEST  test  0 0
 
 * ---------------------------------------------------------------- driver leaves
-XPRE   vdd 0 dinp dinn ibias pdp pdn pl                         predriver
+XPRE   vdd 0 dinp dinn ibias pdp pdn pl refgate refgate         predriver
 XLS    vdd 0 pdp pdn pl ibias gp gn vh vl                       level_shift
 XCORE  out outb gp gn vh vl vgt sns x 0                         core
 XMIR   vdd 0 x bufin ibias vgt trim0 trim1 trim2 trim3 trim4    mirror_dac

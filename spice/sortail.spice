@@ -4,7 +4,7 @@
 
 .subckt sortail VDD VSS DINP DINN IREF IBIAS OUT ATEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST
 
-XPRE   VDD VSS DINP DINN IBIAS PDP PDN PL                 predriver
+XPRE   VDD VSS DINP DINN IBIAS PDP PDN PL REFGATE REFGATE predriver
 XLS    VDD VSS PDP PDN PL IBIAS GP GN VH VL               level_shift
 XCORE  OUT OUTB GP GN VH VL VGT SNS IREF VSS              core
 XMIR   VDD VSS IREF IREF IBIAS VGT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 mirror_dac
