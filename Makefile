@@ -15,9 +15,9 @@ include mk/rtl.mk
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_passives_low ff_passives_high ff_hot_low_supply ff_hot_high_supply \
                     ss_low_core_high_anode ff_high_core_low_anode
-CROSSING_BENCHES := corner sense loop trim drift
+CROSSING_BENCHES := corner sense loop swing trim drift
 
-.PHONY: setup typ corner sense loop supply trim drift constant model eye logic flow crossings patterns layout \
+.PHONY: setup typ corner sense loop swing supply trim drift constant model eye logic flow crossings patterns layout \
         pytest signoff plots test clean
 
 # ---------------------------------------------------------------- set-up
@@ -36,7 +36,7 @@ $(SETUP): requirements.txt
 typ: setup rtl layout
 	signoff sim $(CONFIG) typ --corner tt
 
-corner sense loop supply: setup rtl layout
+corner sense loop swing supply: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 trim drift constant model: setup rtl layout
