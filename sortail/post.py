@@ -73,6 +73,15 @@ def gate_levels(wave, stream, column):
     return min(zeros, ones), max(zeros, ones), (1 if ones > zeros else -1)
 
 
+def gate_swing_mv(wave, stream, columns=(GATE_P, GATE_N)):
+    """Smaller of the switch gates' settled swings, high level less low level, in mV."""
+    swings = []
+    for column in columns:
+        low, high, _ = gate_levels(wave, stream, column)
+        swings.append(high - low)
+    return 1e3 * min(swings)
+
+
 def gate_edges_ps(wave, stream, columns=(GATE_P, GATE_N)):
     """Worst 10-90% rise and fall of the switch gates over the judged edges, in ps.
 
@@ -137,6 +146,7 @@ def figures(bench, wave, stream):
         found["dip_mv"] = 1e3 * dip
         found["dip_delay_ps"] = delay
         found["gate_rise_ps"], found["gate_fall_ps"] = gate_edges_ps(wave, stream)
+        found["gate_swing_mv"] = gate_swing_mv(wave, stream)
 
     elif bench == "typ":
         found["bit_errors"] = bit_errors(wave, stream, levels)

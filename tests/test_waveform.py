@@ -403,6 +403,52 @@ def test_missing_gate_column_raises():
         post.gate_edges_ps(wave, CORNER)
 
 
+# ---------------------------------------------------------------- switch gate swing
+
+def swing_columns(stream, times, p_levels=(GATE_LOW, GATE_HIGH), n_levels=(GATE_LOW, GATE_HIGH)):
+    """GP high for ones and GN high for zeros, each between its own (low, high)."""
+    inverted = [1 - bit for bit in stream.driven]
+    return {"v_gp": laser(stream, times, latency=GATE_DELAY, low=p_levels[0], high=p_levels[1]),
+            "v_gn": laser(stream, times, latency=GATE_DELAY, bits=inverted, low=n_levels[0],
+                          high=n_levels[1])}
+
+
+def test_gate_swing_is_high_less_low():
+    times = grid(CORNER)
+    wave = wave_of(times, **swing_columns(CORNER, times))
+    assert post.gate_swing_mv(wave, CORNER) == pytest.approx(250, abs=0.01)
+
+
+@pytest.mark.parametrize("small_gate", ["v_gp", "v_gn"])
+def test_gate_swing_takes_the_smaller_gate(small_gate):
+    levels = {"v_gp": (0.90, 1.15), "v_gn": (0.92, 1.17), small_gate: (0.93, 1.14)}
+    times = grid(CORNER)
+    wave = wave_of(times, **swing_columns(CORNER, times, levels["v_gp"], levels["v_gn"]))
+    assert post.gate_swing_mv(wave, CORNER) == pytest.approx(210, abs=0.01)
+
+
+def test_gate_swing_of_a_flat_gate_raises():
+    times = grid(CORNER)
+    columns = swing_columns(CORNER, times)
+    columns["v_gp"] = np.full(times.size, GATE_LOW)
+    with pytest.raises(WaveformError, match="both bits"):
+        post.gate_swing_mv(wave_of(times, **columns), CORNER)
+
+
+def test_gate_swing_without_a_settled_run_raises():
+    stream = make_stream([0, 1] * 40, repeats=1, lead=4, name="alternating")
+    times = grid(stream)
+    with pytest.raises(WaveformError, match="no settled run"):
+        post.gate_swing_mv(wave_of(times, **swing_columns(stream, times)), stream)
+
+
+def test_gate_swing_without_a_gate_column_raises():
+    times = grid(CORNER)
+    wave = wave_of(times, v_gp=swing_columns(CORNER, times)["v_gp"])
+    with pytest.raises(WaveformError, match="v_gn"):
+        post.gate_swing_mv(wave, CORNER)
+
+
 # ---------------------------------------------------------------- supply current
 
 def test_idd_subtracts_named_columns():
@@ -472,7 +518,8 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
     assert code == 0, err
     found = parse(out)
     assert list(found) == ["bit_errors", "rise_ps", "fall_ps", "overshoot_pct", "imod_ma",
-                           "dip_mv", "dip_delay_ps", "gate_rise_ps", "gate_fall_ps"]
+                           "dip_mv", "dip_delay_ps", "gate_rise_ps", "gate_fall_ps",
+                           "gate_swing_mv"]
     assert found["bit_errors"] == 0
     assert found["rise_ps"] == pytest.approx(80, abs=0.01)
     assert found["fall_ps"] == pytest.approx(120, abs=0.01)
@@ -482,6 +529,7 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
     assert found["dip_delay_ps"] == pytest.approx(40.0, abs=0.01)
     assert found["gate_rise_ps"] == pytest.approx(48, abs=0.01)
     assert found["gate_fall_ps"] == pytest.approx(48, abs=0.01)
+    assert found["gate_swing_mv"] == pytest.approx(400, abs=0.01)
 
 
 def test_post_typical(tmp_path, monkeypatch, capsys):
