@@ -80,7 +80,6 @@ let phase_margin = 180 + phase_at
 let unity_mhz = unity_hz/1e6
 set phase_margin = "$&phase_margin"
 set unity_mhz = "$&unity_mhz"
-set dc_gain_db = "$&dc_gain_db"
 
 * ---------------------------------------------------------------- settled run
 op
@@ -119,7 +118,6 @@ let startup = t_settle*1e6
 
 echo "phase_margin_deg = $phase_margin"
 echo "unity_gain_mhz = $unity_mhz"
-echo "dc_gain_db = $dc_gain_db"
 echo "startup_us = $&startup"
 echo "reference_ua = $i_ua"
 echo "startup_error_pct = $&final_error"
