@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xdut.gp) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(test)
+save v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(test)
 + i(vatest) i(v.xlas.vlsense) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * Settled levels only, so the step may grow to 25 ps.
 tran 2p 148n 0 25p
@@ -50,6 +50,9 @@ let v_trim3 = v(trim3)
 let v_trim2 = v(trim2)
 let v_trim1 = v(trim1)
 let v_trim0 = v(trim0)
-wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser i_sense
+let v_gp = v(xdut.gp)
+let v_gn = v(xdut.gn)
+let v_a = v(xdut.xcore.a)
+wrdata wave.txt v_vdd v_test v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 i_laser i_sense v_gp v_gn v_a
 .endc
 .end

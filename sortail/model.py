@@ -550,7 +550,10 @@ def crossing_offsets(times, current, level, boundaries, ui_s=UI_S):
     times = np.asarray(times, dtype=float)
     current = np.asarray(current, dtype=float)
     offset = current - level
-    index = np.nonzero(np.sign(offset[:-1]) * np.sign(offset[1:]) < 0)[0]
+
+    # A sample exactly on the level counts once, as the end of the edge into it.
+    above = offset >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
     share = offset[index] / (offset[index] - offset[index + 1])
     crossing = times[index] + share * (times[index + 1] - times[index])
     slope = (current[index + 1] - current[index]) / (times[index + 1] - times[index])

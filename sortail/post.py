@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .patterns import PATTERN_DIR, PatternError, read_stream, runs
 from .supply import DATA, supply_figures
-from .waveform import (EDGE_HIGH, EDGE_LOW, LASER, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE, GATE_N,
-                       GATE_P, WaveformError, bit_errors, data_edges, edge_times_ps, idd_ma,
-                       imod_ma, judged_span, measure_levels, overshoot_pct, read_waveform,
-                       settled_windows, tail_dip)
+from .waveform import (EDGE_HIGH, EDGE_LOW, LASER, NODE_A, OFF_SIDE, SENSE, SUPPLY, TAIL_GATE,
+                       GATE_N, GATE_P, WaveformError, bit_errors, data_edges, edge_times_ps,
+                       idd_ma, imod_ma, judged_span, measure_levels, overshoot_pct,
+                       read_waveform, settled_windows, tail_dip)
 
 # ---------------------------------------------------------------- benches
 
@@ -27,7 +28,7 @@ SENSE_RATIO = 20.0          # modulation current over sense current, 8 mA / 400 
 BENCHES = {
     "typ":    ("prbs7",    (LASER, SUPPLY, OFF_SIDE)),
     "corner": ("corner32", (LASER, TAIL_GATE, GATE_P, GATE_N)),
-    "sense":  ("sense32",  (LASER, SENSE)),
+    "sense":  ("sense32",  (LASER, SENSE, GATE_P, GATE_N, NODE_A)),
     "supply": (None,       (LASER, DATA)),
 }
 
@@ -59,15 +60,20 @@ def register_state(wave):
 
 # ---------------------------------------------------------------- switch gates
 
-def gate_levels(wave, stream, column):
-    """Settled low and high of a switch gate, and +1 if it is high for ones, -1 if for zeros."""
+def settled_means(wave, stream, column):
+    """Mean of a column over the settled windows of zeros and of ones, undelayed."""
     means = {0: [], 1: []}
     for begin, stop, bit in settled_windows(stream):
         means[bit].append(wave.mean(column, begin, stop))
     for bit in (0, 1):
         if not means[bit]:
             raise WaveformError(f"{stream.name}: no settled run of {bit}s for {column}")
-    zeros, ones = float(np.mean(means[0])), float(np.mean(means[1]))
+    return float(np.mean(means[0])), float(np.mean(means[1]))
+
+
+def gate_levels(wave, stream, column):
+    """Settled low and high of a switch gate, and +1 if it is high for ones, -1 if for zeros."""
+    zeros, ones = settled_means(wave, stream, column)
     if zeros == ones:
         raise WaveformError(f"{wave.source}: {column} settles at {ones:.6g} V for both bits")
     return min(zeros, ones), max(zeros, ones), (1 if ones > zeros else -1)
@@ -117,6 +123,50 @@ def gate_edges_ps(wave, stream, columns=(GATE_P, GATE_N)):
     return worst[1], worst[-1]
 
 
+def gate_states(wave, stream):
+    """Settled levels of both switch gates and of node A, in V, for the sense bench."""
+    found = {}
+    for name, column, polarity in (("gp", GATE_P, 1), ("gn", GATE_N, -1)):
+        low, high, seen = gate_levels(wave, stream, column)
+        if seen != polarity:
+            raise WaveformError(f"{wave.source}: {column} is high for "
+                                f"{'ones' if seen > 0 else 'zeros'}, it must be high for "
+                                f"{'ones' if polarity > 0 else 'zeros'}")
+        found[f"{name}_high_v"] = high
+        found[f"{name}_low_v"] = low
+    found["high_diff_mv"] = 1e3 * (found["gp_high_v"] - found["gn_high_v"])
+    found["low_diff_mv"] = 1e3 * (found["gp_low_v"] - found["gn_low_v"])
+    found["a_zero_v"], found["a_one_v"] = settled_means(wave, stream, NODE_A)
+    return found
+
+
+# ---------------------------------------------------------------- crossings
+
+def crossing_jitter(wave, stream, levels, column=LASER):
+    """Deterministic jitter over the judged pass, and the mean rising and falling offsets, in s.
+
+    Offsets are taken at the middle level against the bit boundaries shifted
+    by the latency, as the model bench takes them. Every judged data edge
+    must cross exactly once and in its own direction.
+    """
+    ui = stream.ui_s
+    first = stream.judged_first
+    boundaries = [stream.start(index) + levels.latency_s
+                  for index in range(first, first + stream.judged_count + 1)]
+    times, values = wave.segment(column, boundaries[0] - ui / 2, boundaries[-1] - ui / 2)
+    offsets, slopes = model.crossing_offsets(times, values, levels.middle, boundaries, ui)
+
+    expected = [1 if stream.driven[index] else -1 for index in data_edges(stream)]
+    found = [1 if slope > 0 else -1 for slope in slopes]
+    if found != expected:
+        raise WaveformError(f"{wave.source}: {column} crosses its middle level {len(found)} times "
+                            f"over the judged pass, the data has {len(expected)} edges there")
+    rising, falling = offsets[slopes > 0], offsets[slopes < 0]
+    if not rising.size or not falling.size:
+        raise WaveformError(f"{stream.name}: the judged pass needs both a rise and a fall")
+    return model.deterministic_jitter(offsets), float(rising.mean()), float(falling.mean())
+
+
 # ---------------------------------------------------------------- figures
 
 def figures(bench, wave, stream):
@@ -141,6 +191,10 @@ def figures(bench, wave, stream):
     elif bench == "typ":
         found["bit_errors"] = bit_errors(wave, stream, levels)
         found["idd_ma"] = idd_ma(wave, *judged_span(stream, levels), less=IDD_LESS)
+        jitter, rising, falling = crossing_jitter(wave, stream, levels)
+        found["dj_ps"] = 1e12 * jitter
+        found["dj_rise_ps"] = 1e12 * rising
+        found["dj_fall_ps"] = 1e12 * falling
 
     elif bench == "sense":
         sense = wave.mean(SENSE, *judged_span(stream, levels))
@@ -150,6 +204,7 @@ def figures(bench, wave, stream):
         found["imod_ma"] = imod_ma(levels)
         found["sense_ua"] = sense * 1e6
         found["ratio_err_pct"] = 100 * (levels.step / (SENSE_RATIO * sense) - 1)
+        found.update(gate_states(wave, stream))
 
     return found
 
@@ -194,7 +249,7 @@ def main(argv=None):
     # nothing is printed until every figure is known
     try:
         found = run(argv[0])
-    except (PostError, PatternError, WaveformError) as error:
+    except (PostError, PatternError, WaveformError, model.ModelError) as error:
         print(f"sortail.post {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -21,6 +21,7 @@ TAIL_UNIT = "i_tail_unit"   # A, drain current of one tail unit, positive
 TAIL_GATE = "v_tg"          # V, gate of the main tail
 GATE_P    = "v_gp"          # V, switch gate on the laser side
 GATE_N    = "v_gn"          # V, switch gate on the off side
+NODE_A    = "v_a"           # V, common-source node of the switch
 SUPPLY    = "i_vdd"         # A, delivered by the core supply
 OFF_SIDE  = "i_off"         # A, in the off side's return resistor
 SENSE     = "i_sense"       # A, sense branch current

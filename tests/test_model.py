@@ -216,6 +216,19 @@ def test_crossing_offsets_known_answer():
     assert slopes == pytest.approx([8e-3 / 100e-12], rel=1e-6)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_crossing_offsets_sample_on_the_level(direction):
+    # whole picoseconds, so the sample at 450 ps is exactly 4 mA
+    step = np.arange(1000)
+    time = step * 1e-12
+    ramp = np.clip(step - 400, 0, 100) / 100 * 8e-3
+    current = ramp if direction > 0 else 8e-3 - ramp
+    assert np.count_nonzero(current == 4e-3) == 1
+    offsets, slopes = model.crossing_offsets(time, current, 4e-3, [0.0, 0.4e-9, 0.8e-9])
+    assert offsets == pytest.approx([50e-12], abs=1e-13)
+    assert np.sign(slopes).tolist() == [direction]
+
+
 # ---------------------------------------------------------------- inputs
 
 # ---------------------------------------------------------------- drain terms

@@ -44,16 +44,20 @@ def edges(stream, judged=True, bit=None):
 
 
 def laser(stream, times, rise=100 * PS, fall=150 * PS, latency=LATENCY, ramps=None,
-          bits=None, low=LOW, high=HIGH):
-    """Linear ramps centred on each boundary plus latency, so 10-90% is 0.8 of a ramp."""
+          bits=None, low=LOW, high=HIGH, shifts=None):
+    """Linear ramps centred on each boundary plus latency, so 10-90% is 0.8 of a ramp.
+
+    shifts moves the centre of the edge at a given bit.
+    """
     bits = stream.driven if bits is None else bits
     ramps = ramps or {}
+    shifts = shifts or {}
     level = [low, high]
     knots, values = [times[0]], [level[bits[0]]]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             ramp = ramps.get(k, rise if bits[k] else fall)
-            centre = stream.start(k) + latency
+            centre = stream.start(k) + latency + shifts.get(k, 0.0)
             knots += [centre - ramp / 2, centre + ramp / 2]
             values += [level[bits[k - 1]], level[bits[k]]]
     knots.append(times[-1])
@@ -403,6 +407,60 @@ def test_missing_gate_column_raises():
         post.gate_edges_ps(wave, CORNER)
 
 
+# ---------------------------------------------------------------- crossing jitter
+
+def falls_shifted(stream, shift):
+    """Every falling edge moved by shift; the first driven edge, which sets the latency, rises."""
+    assert stream.driven[:2] == [0, 1]
+    return {k: shift for k in edges(stream, judged=False, bit=0)}
+
+
+@pytest.mark.parametrize("shift", [-20 * PS, 20 * PS])
+def test_crossing_jitter_known_answer(shift):
+    times = grid(TYPICAL)
+    wave = wave_of(times, i_laser=laser(TYPICAL, times, shifts=falls_shifted(TYPICAL, shift)))
+    jitter, rising, falling = post.crossing_jitter(wave, TYPICAL, measure_levels(wave, TYPICAL))
+    assert jitter == pytest.approx(20 * PS, abs=0.01 * PS)
+    assert rising == pytest.approx(0, abs=0.01 * PS)
+    assert falling == pytest.approx(shift, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_crossing_jitter_is_peak_to_peak(late_first):
+    rising = edges(TYPICAL, bit=1)
+    falling = edges(TYPICAL, bit=0)
+    shifts = falls_shifted(TYPICAL, -20 * PS)
+    late, early = (rising[0], falling[-1]) if late_first else (rising[-1], falling[0])
+    shifts[late] = 3 * PS
+    shifts[early] = -22 * PS
+    times = grid(TYPICAL)
+    wave = wave_of(times, i_laser=laser(TYPICAL, times, shifts=shifts))
+    jitter, rise_mean, fall_mean = post.crossing_jitter(wave, TYPICAL, measure_levels(wave, TYPICAL))
+    assert jitter == pytest.approx(25 * PS, abs=0.01 * PS)
+    assert rise_mean == pytest.approx(3 * PS / len(rising), abs=0.01 * PS)
+    assert fall_mean == pytest.approx(-20 * PS - 2 * PS / len(falling), abs=0.01 * PS)
+
+
+def test_crossing_jitter_rejects_an_extra_crossing():
+    ones = [k for k in range(TYPICAL.judged_first, TYPICAL.judged_first + TYPICAL.judged_count)
+            if TYPICAL.driven[k - 1:k + 2] == [1, 1, 1]]
+    times = grid(TYPICAL)
+    current = laser(TYPICAL, times) - triangle(times, TYPICAL.start(ones[0]) + LATENCY + UI / 2,
+                                               0.6 * (HIGH - LOW), 30 * PS)
+    wave = wave_of(times, i_laser=current)
+    with pytest.raises(WaveformError, match="crosses its middle level"):
+        post.crossing_jitter(wave, TYPICAL, measure_levels(wave, TYPICAL))
+
+
+def test_crossing_jitter_rejects_a_short_record():
+    times = grid(TYPICAL)
+    keep = times < TYPICAL.start(TYPICAL.judged_first + 60)
+    wave = wave_of(times[keep], i_laser=laser(TYPICAL, times)[keep])
+    with pytest.raises(WaveformError, match="needs"):
+        post.crossing_jitter(wave, TYPICAL, measure_levels(wave_of(times, i_laser=laser(TYPICAL, times)),
+                                                          TYPICAL))
+
+
 # ---------------------------------------------------------------- supply current
 
 def test_idd_subtracts_named_columns():
@@ -457,9 +515,9 @@ def parse(out):
     return found
 
 
-def typical_columns(times):
+def typical_columns(times, fall_shift=0.0):
     stream = read_stream(ROOT / "benches/patterns/prbs7.json")
-    current = laser(stream, times)
+    current = laser(stream, times, shifts=falls_shifted(stream, fall_shift))
     off = 8e-3 * (1 - (current - LOW) / (HIGH - LOW))
     return {"i_laser": current, "i_vdd": 6.4e-3 + off, "i_off": off}
 
@@ -486,23 +544,90 @@ def test_post_corner(tmp_path, monkeypatch, capsys):
 
 def test_post_typical(tmp_path, monkeypatch, capsys):
     times = grid(TYPICAL, 2 * PS)
-    write_wave(tmp_path, times, typical_columns(times))
+    write_wave(tmp_path, times, typical_columns(times, fall_shift=-12 * PS))
     code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
     assert code == 0, err
-    assert parse(out) == {"bit_errors": 0, "idd_ma": pytest.approx(6.4, rel=1e-6)}
+    assert parse(out) == {"bit_errors": 0, "idd_ma": pytest.approx(6.4, rel=1e-6),
+                          "dj_ps": pytest.approx(12, abs=0.01),
+                          "dj_rise_ps": pytest.approx(0, abs=0.01),
+                          "dj_fall_ps": pytest.approx(-12, abs=0.01)}
+
+
+def test_post_typical_fails_on_a_glitch(tmp_path, monkeypatch, capsys):
+    times = grid(TYPICAL, 2 * PS)
+    columns = typical_columns(times)
+    ones = [k for k in range(TYPICAL.judged_first, TYPICAL.judged_first + TYPICAL.judged_count)
+            if TYPICAL.driven[k - 1:k + 2] == [1, 1, 1]]
+    columns["i_laser"] = columns["i_laser"] - triangle(
+        times, TYPICAL.start(ones[-1]) + LATENCY + UI / 2, 0.6 * (HIGH - LOW), 30 * PS)
+    write_wave(tmp_path, times, columns)
+    code, out, err = run_post("typ", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "middle level" in err
+
+
+NODE_A_ONE = 0.452
+NODE_A_ZERO = 0.447
+
+
+def sense_columns(stream, times, gp=(0.9, 1.15), gn=(0.9, 1.15)):
+    """Laser and sense currents, gates high for their own bit, node A a step lower for zeros."""
+    inverted = [1 - bit for bit in stream.driven]
+    return {
+        "i_laser": laser(stream, times, high=LOW + 8.16e-3),
+        "i_sense": np.full(times.size, 0.4e-3),
+        "v_gp":    laser(stream, times, latency=GATE_DELAY, low=gp[0], high=gp[1]),
+        "v_gn":    laser(stream, times, latency=GATE_DELAY, bits=inverted, low=gn[0], high=gn[1]),
+        "v_a":     laser(stream, times, latency=GATE_DELAY, low=NODE_A_ZERO, high=NODE_A_ONE),
+    }
 
 
 def test_post_sense(tmp_path, monkeypatch, capsys):
     stream = read_stream(ROOT / "benches/patterns/sense32.json")
     times = grid(stream, 2 * PS)
-    write_wave(tmp_path, times, {"i_laser": laser(stream, times, high=LOW + 8.16e-3),
-                                 "i_sense": np.full(times.size, 0.4e-3)}, register=(1, 18))
+    write_wave(tmp_path, times, sense_columns(stream, times), register=(1, 18))
     code, out, err = run_post("sense", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     found = parse(out)
     assert found["imod_ma"] == pytest.approx(8.16, rel=1e-6)
     assert found["sense_ua"] == pytest.approx(400, rel=1e-6)
     assert found["ratio_err_pct"] == pytest.approx(2.0, abs=1e-4)
+    assert found["a_one_v"] == pytest.approx(NODE_A_ONE, abs=1e-9)
+    assert found["a_zero_v"] == pytest.approx(NODE_A_ZERO, abs=1e-9)
+
+
+@pytest.mark.parametrize("gp, gn, high_mv, low_mv", [
+    ((0.90, 1.150), (0.93, 1.148), 2.0, -30.0),
+    ((0.93, 1.148), (0.90, 1.150), -2.0, 30.0),
+])
+def test_gate_states_in_both_orders(gp, gn, high_mv, low_mv):
+    stream = read_stream(ROOT / "benches/patterns/sense32.json")
+    times = grid(stream, 2 * PS)
+    found = post.gate_states(wave_of(times, **sense_columns(stream, times, gp, gn)), stream)
+    assert found["gp_high_v"] == pytest.approx(gp[1], abs=1e-9)
+    assert found["gn_high_v"] == pytest.approx(gn[1], abs=1e-9)
+    assert found["gp_low_v"] == pytest.approx(gp[0], abs=1e-9)
+    assert found["gn_low_v"] == pytest.approx(gn[0], abs=1e-9)
+    assert found["high_diff_mv"] == pytest.approx(high_mv, abs=1e-6)
+    assert found["low_diff_mv"] == pytest.approx(low_mv, abs=1e-6)
+
+
+def test_gate_states_reject_swapped_gates():
+    stream = read_stream(ROOT / "benches/patterns/sense32.json")
+    times = grid(stream, 2 * PS)
+    columns = sense_columns(stream, times)
+    columns["v_gp"], columns["v_gn"] = columns["v_gn"], columns["v_gp"]
+    with pytest.raises(WaveformError, match="must be high for ones"):
+        post.gate_states(wave_of(times, **columns), stream)
+
+
+def test_post_sense_fails_without_node_a(tmp_path, monkeypatch, capsys):
+    stream = read_stream(ROOT / "benches/patterns/sense32.json")
+    times = grid(stream, 2 * PS)
+    columns = sense_columns(stream, times)
+    del columns["v_a"]
+    write_wave(tmp_path, times, columns, register=(1, 18))
+    code, out, err = run_post("sense", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == "" and "v_a" in err
 
 
 @pytest.mark.parametrize("register", [(1, 18), (0, 17), (0, 19)])
