@@ -10,14 +10,25 @@ XMB    VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=10   l=0.5  nf=2
 +      ad=1.45 as=2.9  pd=11.2 ps=22.4
 
 * input pair
-* 13.3 um per mA of tail, so that 0.4 V of differential input steers the
-* whole tail at ss whatever itail is set to (60 um at 4.5 mA)
-XMINP  PDN  DINP CS   VSS  sky130_fd_pr__nfet_01v8  w={48*itail/3.6m} l=0.15 nf=4
-+      ad={48*itail/3.6m*0.145} as={48*itail/3.6m*0.2175}
-+      pd={48*itail/3.6m*1.096} ps={48*itail/3.6m*1.646}
-XMINN  PDP  DINN CS   VSS  sky130_fd_pr__nfet_01v8  w={48*itail/3.6m} l=0.15 nf=4
-+      ad={48*itail/3.6m*0.145} as={48*itail/3.6m*0.2175}
-+      pd={48*itail/3.6m*1.096} ps={48*itail/3.6m*1.646}
+* XMINP is lvt and XMINN regular, so the pair switches with DINP about
+* 0.1 V below DINN (98 mV at tt, 82 mV at ss_hot, 122 mV at ff_cold, DC
+* sweep of the predriver). Against the source's 60 ps edges this advances
+* the laser current's rise and delays its fall, which crossed the middle
+* level 22.7 ps ahead of the rise with a matched pair. The offset was sized
+* at tt, as far as the leakage below allows (typ bench, extracted core:
+* dj_ps 23.5 to 4.7 ps, the fall still 3.8 ps early).
+* With the data low, DINP sits only 0.3 V below the switching point, so
+* XMINP leaks and pulls PDN's high level, and GN's with it, below PDP's.
+* The widths hold that to 0.82 mV at ss_hot, the worst corner (sense bench,
+* high_diff_mv). To re-size, keep the current density and the width
+* ratio, then check dj_fall_ps less dj_rise_ps at tt (typ bench) and
+* high_diff_mv at ss_hot. Fingers of about 15 um, as in the matched pair.
+XMINP  PDN  DINP CS   VSS  sky130_fd_pr__nfet_01v8_lvt  w={420*itail/4.5m} l=0.15 nf=28
++      ad={420*itail/4.5m*0.145} as={420*itail/4.5m*0.1554}
++      pd={420*itail/4.5m*1.019} ps={420*itail/4.5m*1.092}
+XMINN  PDP  DINN CS   VSS  sky130_fd_pr__nfet_01v8      w={560*itail/4.5m} l=0.15 nf=36
++      ad={560*itail/4.5m*0.145} as={560*itail/4.5m*0.1531}
++      pd={560*itail/4.5m*1.019} ps={560*itail/4.5m*1.075}
 
 * tail
 * scaled from the bias diode, so itail / 100 uA times its width
