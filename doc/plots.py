@@ -12,6 +12,7 @@
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -25,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from sortail.patterns import read_stream, PATTERN_DIR     # noqa: E402
 from sortail.waveform import read_waveform                # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LIMITS  = ROOT / "signoff" / "sortail.limits.toml"
 RUN     = ROOT / "build" / "signoff" / "sortail"
 SIZE    = (7, 3.6)
 DPI     = 80
@@ -39,6 +40,14 @@ def need(path):
     if not Path(path).is_file():
         raise PlotError(f"{path} is missing, run signoff run signoff/sortail.toml first")
     return Path(path)
+
+
+def locked_corners(limits=LIMITS):
+    """Names of the locked corners, in the order the limits file gives them."""
+    corners = [corner["name"] for corner in tomllib.loads(need(limits).read_text()).get("corner", [])]
+    if not corners:
+        raise PlotError(f"{limits} names no corner")
+    return corners
 
 
 def finish(figure, axes, title, output):
@@ -62,7 +71,7 @@ def laser_current(run, output):
     stream = read_stream(PATTERN_DIR / "corner32.json")
     start, stop = judged_window(stream, 14)
     figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], 5), sharex=True)
-    for corner in CORNERS:
+    for corner in locked_corners():
         wave = read_waveform(need(run / "spec" / "corner" / corner / "wave.txt"), required=("i_laser", "v_tg"))
         keep = (wave.time >= start) & (wave.time <= stop)
         axes[0].plot((wave.time[keep] - start) * 1e9, wave["i_laser"][keep] * 1e3, label=corner)
@@ -107,7 +116,7 @@ def eye(path, output, corner):
 
 def trim(run, output):
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for corner in locked_corners():
         table = json.loads(need(run / "spec" / "model" / corner / "dac.json").read_text())
         axis.plot(table["code"], np.array(table["imod_a"]) * 1e3, marker=".", label=corner)
     axis.axhspan(7.52, 8.48, color="0.9", label="8 mA within 6%")
