@@ -26,9 +26,12 @@ CDWN   GNF  VDD  120f
 * fixed sinks
 * 1.5 mA each, 15 times the bias diode. With the steered sinks' leakage
 * this is the high side's current, which sets the gates' high level and
-* with it the tail margin.
-XSP    GPF  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=150 l=0.5 nf=10
-+      ad=21.75 as=21.75 pd=160 ps=160
+* with it the tail margin. XSP is 2.7% wider than XSN. The predriver's
+* offset pair leaves its two low levels about 7 mV apart, so the steered
+* pair's off device leaks less with the data high, and GP's high level sat
+* 1.0 to 1.6 mV above GN's (sense bench, five corners, extracted core).
+XSP    GPF  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=154 l=0.5 nf=10
++      ad=22.33 as=22.33 pd=164 ps=164
 XSN    GNF  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=150 l=0.5 nf=10
 +      ad=21.75 as=21.75 pd=160 ps=160
 
