@@ -121,11 +121,14 @@ XMR    VBR  VBR  VSS  VSS  sky130_fd_pr__nfet_01v8  w=20   l=1    nf=4
 * (scratch DC runs).
 XAT    AT     VBR  VSS  VSS  sky130_fd_pr__nfet_01v8      w=5   l=1
 +      ad=1.45 as=1.45 pd=10.58 ps=10.58
-* l = 0.8, inside the native device's longest bin, which ends at 0.91 um
-XAA    REFOUT RA   AT   VSS  sky130_fd_pr__nfet_03v3_nvt  w=10  l=0.8
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XAB    AD     RB   AT   VSS  sky130_fd_pr__nfet_03v3_nvt  w=10  l=0.8
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
+* l = 0.8, inside the native device's longest bin, which ends at 0.91 um.
+* 40 um each, because at 10 um the pair's mismatch left RA to RB a sigma of
+* 4.1 mV and the gates' swing a sigma of 3.7% at tt (30 mismatch seeds,
+* schematic DC), and four times the area halves it.
+XAA    REFOUT RA   AT   VSS  sky130_fd_pr__nfet_03v3_nvt  w=40  l=0.8 nf=4
++      ad=8.7 as=11.6 pd=44.64 ps=64.64
+XAB    AD     RB   AT   VSS  sky130_fd_pr__nfet_03v3_nvt  w=40  l=0.8 nf=4
++      ad=8.7 as=11.6 pd=44.64 ps=64.64
 XLA    REFOUT AD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=20  l=2
 +      ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLB    AD     AD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=20  l=2
