@@ -27,7 +27,16 @@ the margins work changed it (the longer switch, the steered-sink gate
 drive, the folded pin amplifier with its native buffer, PINREF and the
 feed-forward), made by reading the specification and the changed plan and
 by runs of copies of the netlists on the schematic at corners and
-crossings, before the divider's share was changed. The second
+crossings, before the divider's share was changed. Rows K1 to K6 come
+from the review of the margins release, which ran CI again in a clean
+clone and ran the whole driver outside the project's benches on the
+extracted core (longer patterns, power-up, a missing bias, a heavier
+laser). Rows S1 to S5 come from a reading of the plan's repair of those
+rows, once, before it was built, by a reviewer given the specification,
+the plan and the netlists. Rows S6 onward come from the review of the
+changed plan as built (the flat-swing reference, the off partners at
+twice the unit, the offset input pair), made by reading the
+specification and the changed plan and by runs of copies of the netlists. The second
 and third were made by reading the specification and the plan and by short
 simulations of sub-circuits built from the plan, not of the project's
 netlists.
@@ -444,3 +453,128 @@ netlists.
      - The datasheet gives the pin's range as run. The offset is part of
        the drift at that crossing.
      - drift bench at the crossings
+   * - K1
+     - At ff, 85 C, 1.71 V, res and cap low, 2.85 V anode the trimmed
+       part gives 7.527 mA and 10 of 20 mismatch samples fall below
+       7.52 mA (7.378 mA at the lock's sample 2).
+     - misses a binding row in the field
+     - The gates' swing is held flat by a bandgap-referenced predriver
+       tail, and the replicas' off partners are twice the unit, so the
+       trim sees the laser-side switch's leakage (design notes, sections
+       42 and 43).
+     - imod_trimmed_mismatch_ff_hot (locked, 30 samples); corner bench
+       gate_swing_mv
+   * - K2
+     - VDD, IREF and IBIAS rising together in 1 us drive the laser to
+       28.8 mA at tt against 10.1 mA settled.
+     - laser safety
+     - Not in this release: the safe state is the next piece of work.
+       Listed.
+     - listed in signoff/pending
+   * - K3
+     - With IBIAS absent and VDD and IREF up the modulation current is
+       14.8 mA with the data high; with IREF absent 0.4 mA remains.
+     - laser safety
+     - Not in this release: the bias-good detector is the next piece of
+       work. Listed.
+     - listed in signoff/pending
+   * - K4
+     - Every falling edge of the laser current crosses the middle level
+       17 to 29 ps before every rising edge, so the deterministic jitter
+       is that offset (23.5 ps on the transistors at tt, 28.2 ps in the
+       model at ss_hot).
+     - misses a stretch row
+     - An input offset of the predriver's pair (lvt against regular
+       device) advances the rise and delays the fall, with both gates'
+       high levels held equal (design notes, section 44).
+     - typ_dj (typ bench, tt); dj_stretch and model dj_ps at every corner
+   * - K5
+     - The fault follower_sink_width fails only model_edge, so the
+       sign-off reruns the model bench at every corner (947 s of a
+       49-minute CI run).
+     - cost
+     - Aimed at sense_ratio, which the fault moves to +15 to +16.5%
+       (design notes, section 45).
+     - CI time; the fault stage of signoff/sortail.toml
+   * - K6
+     - EP, EN, KS, the replica edge nodes, BUFG, OA, FA, FB and the PINREF
+       chain carry no estimated wire load.
+     - small optimism
+     - Estimated loads of 1 to 8 fF on each (design notes, section 46).
+     - every bench through the schematics
+   * - S1
+     - A crossing skew that leaves the two gates' high levels δ apart
+       steps node A by δ at every edge, about 5% of overshoot per 10 mV.
+     - misses a row if ignored
+     - The skew is an input offset, which moves no settled level by
+       itself, and GP's fixed sink is 2.7% wider to cancel the high-level
+       difference that the steered pair's leakage left (design notes,
+       section 44).
+     - sense bench high_diff_mv at every corner
+   * - S2
+     - A swing law that rises with temperature gives -16% and +19% of the
+       swing over temperature, outside the ±5% budget.
+     - budget error
+     - One law: tail current from a flat voltage over the loads' own poly,
+       so the swing holds within -3.7% to +2.1% of tt (design notes,
+       section 43). The reference's loop and start-up are run.
+     - corner bench gate_swing_mv; swing_stability and swing_startup
+       (swing bench, every corner)
+   * - S3
+     - Holding the tail gate at VSS still leaves the divider's bottom bank
+       tying node A to TG, 0.2 to 0.4 mA in OUT.
+     - laser safety
+     - For the safe state, the next piece of work. Listed.
+     - listed in signoff/pending
+   * - S4
+     - Without a power-on reset the register starts at random, and code 0
+       gives about 25% more current than code 18.
+     - laser safety
+     - For the safe state, the next piece of work. Listed.
+     - listed in signoff/pending
+   * - S5
+     - The hot crossing's 30 samples need the nominal part within about
+       1% of 8 mA there, because the ratio's mismatch spans -4.6 to +4.0%.
+     - misses a binding row
+     - The off partners at twice the unit and the flat swing bring the
+       nominal part there to within 1% (design notes, section 42).
+     - imod_trimmed_mismatch_ff_hot
+   * - S6
+     - At ff, 85 C the offset pair's lvt device leaks 54 uA with the data
+       low, so GN's settled high level sits 2.2 mV below GP's (sense bench
+       at ff_hot_low_supply and ff_hot_high_supply, extracted core), over
+       the 1 mV budget. Mismatch alone spreads the difference with a
+       sigma of 1.8 mV at tt, and the two switches' different drain
+       levels already step node A by 4 to 11 mV between data states.
+     - misses a budget at a crossing
+     - Not mended. The locked corners hold -0.34 to +0.52 mV. A smaller
+       offset gives up the centred crossing, and no row moves: the
+       overshoot there is at most 5.5%. The sense bench prints node A in
+       both data states for every run. Listed.
+     - sense bench high_diff_mv, a_one_v and a_zero_v; listed in
+       signoff/pending
+   * - S7
+     - The swing reference's native pair left its two branch nodes a
+       sigma of 4.1 mV apart, so the gates' swing had a sigma of 3.7% at
+       tt and 6 of 30 seeds fell outside ±5% (schematic DC, 30 seeds).
+     - misses a budget under mismatch
+     - The pair is four times the area: the sigma of the branch nodes'
+       difference is 2.0 mV and that of the predriver's swing 2.7% (design
+       notes, section 43).
+     - imod_trimmed_mismatch_ff_hot and the other mismatch rows
+   * - S8
+     - The offset pair presents 0.39 to 0.41 pF on DINP and 0.52 to
+       0.58 pF on DINN, eight times the matched pair's gate area, 20 and
+       29 ps against the 50 ohm source.
+     - cost
+     - Stated in the datasheet's port table. The benches drive the pair
+       through the 50 ohm source, so every figure carries the load.
+     - typ and corner benches
+   * - S9
+     - The swing reference's generic_po resistors take about 8,900 um2,
+       the area of the drawn core, with no area budget.
+     - cost
+     - Not mended here. The predriver is drawn with the other blocks in
+       the next piece of work, where narrower resistors are to be tried
+       against the swing's spread.
+     - the predriver's drawing

@@ -12,10 +12,11 @@ the ATEST pin.
 
 ```
  DINP/DINN ─► predriver ─PDP/PDN─► level_shift ─GP/GN─► core: switch ─► OUT (laser cathode)
- (CML)        40 ohm, 4.5 mA       lvt followers,        │  20 tail units   OUTB ─► 20 ohm ─► VDD
-              VBN bias, PL         steered sinks,        │  divider VGT─TG─A with speed-up capacitor
-                                   VH, VL replicas       │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
-                                                         │  bias replica ─ IREF pin
+ (CML)        offset input pair,   lvt followers,        │  20 tail units   OUTB ─► 20 ohm ─► VDD
+              40 ohm, 4.86 mA      steered sinks,        │  divider VGT─TG─A with speed-up capacitor
+              bandgap swing ref,   VH, VL replicas       │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
+              VBN bias, PL                               │  bias replica ─ IREF pin
+                                                         │  (off partners at twice the unit)
  IREF, IBIAS ──────────────────────────────────────────► mirror_dac: PINREF, folded pin amplifier,
                                                             native VGT buffer, 5-bit DAC on VBN
  CSB SCK SDI RST_N ─► sortail_ctrl (TRIM[4:0], TEST) ─► sky130_fd_sc_hd__buf_2 ─► DAC and mux
@@ -89,14 +90,14 @@ The targets below run one bench at one corner (CORNER=tt unless given).
 
 | Target | Run |
 |---|---|
-| `make corner`, `make sense`, `make loop`, `make supply`, `make trim`, `make drift` | the transistor benches |
+| `make corner`, `make sense`, `make loop`, `make swing`, `make supply`, `make trim`, `make drift` | the transistor benches |
 | `make model` | the model's block runs, the model against the transistors, the PRBS7 eye |
 | `make eye` | the model bench, then its eye as build/eye/eye_CORNER.png |
 | `make constant` | the switched tail against a constant tail at equal overshoot |
 | `make logic` | the test register's self-checking bench and reset test (no corner) |
 | `make flow` | the test register through the stock OpenROAD flow (no corner) |
 | `make layout` | the drawn core and its picture |
-| `make crossings` | the corner, sense, loop, trim and drift benches at the crossings of the specification's ranges, outside CI |
+| `make crossings` | the corner, sense, loop, swing, trim and drift benches at the crossings of the specification's ranges, outside CI |
 
 ## 2. Verification
 
@@ -106,10 +107,11 @@ extraction and its own DC row. The benches are listed below.
 
 | Bench | Kind | Run | Figures |
 |---|---|---|---|
-| typ | deck | whole driver, PRBS7, tt | bit errors, supply current |
-| corner | deck | whole driver, 32-bit pattern with runs of one and five bits | bit errors, edges, overshoot, tail dip, switch-gate edges |
-| sense | deck | whole driver in test mode at code 18 | sense ratio error, untrimmed current, IREF headroom |
+| typ | deck | whole driver, PRBS7, tt | bit errors, supply current, deterministic jitter of the laser current |
+| corner | deck | whole driver, 32-bit pattern with runs of one and five bits | bit errors, edges, overshoot, tail dip, switch-gate edges and swing |
+| sense | deck | whole driver in test mode at code 18 | sense ratio error, untrimmed current, IREF headroom, both gates' levels, node A in both data states |
 | loop | deck | the mirror loop broken at the pin amplifier's input | phase margin |
+| swing | deck | the swing reference's loop broken at its amplifier's output; power-up from 0 in 1 us | phase margin, start-up time |
 | supply | deck | whole driver, data high, VDD stepped 50 mV in 100 ps and back | departure at once, after 20 ns and settled |
 | trim | command | the tester's search through the register, then normal mode | trimmed current, tail margin, code, residual |
 | drift | command | the reset code at the tester's point and at the corner with three anodes | departure from the tester's point, anode alone |
@@ -121,16 +123,19 @@ extraction and its own DC row. The benches are listed below.
 Every bench but constant simulates the core from its extraction. The
 constant bench builds both of its variants from the core's schematic. The
 project's own rows are model_edge (the model's rise at most 150 ps),
+typ_dj (the transistors' PRBS7 deterministic jitter at tt, at most 10 ps),
 drift_imod and drift_anode (±2.5% and ±1.5%), supply_step,
-supply_after_20ns and supply_settled (±15%, ±2% and ±1%), and switched_gain
-(the constant-tail comparison, a stretch row that gates nothing).
+supply_after_20ns and supply_settled (±15%, ±2% and ±1%), swing_stability
+and swing_startup (the swing reference's phase margin at least 60 deg and
+its start-up within 5 us), and switched_gain (the constant-tail
+comparison, a stretch row that gates nothing).
 
 Four faults are planted, each a patch that the run applies to a copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | predriver_load_length | predriver loads at 80 ohm instead of 40 ohm | overshoot row |
-| follower_sink_width | follower sinks and the steered sinks' tail five times too narrow | model_edge, through the model's fitted gate edges |
+| follower_sink_width | follower sinks and the steered sinks' tail five times too narrow | sense_ratio, through the gates' high level against VH |
 | count_saturation | the register's bit count stops at 16 | logic_bench |
 | replica_source_via | replica sources without vias in the drawing script | LVS (signoff/core.toml) |
 

@@ -22,7 +22,16 @@ of `signoff run signoff/sortail.toml` made by `.ci/run` for this release.
 ## 1. Design
 
 The signal path has three blocks. A resistor-loaded CML predriver (40 ohm
-poly loads, 4.5 mA tail) takes the 0.4 V data input. Two nfet_01v8_lvt
+poly loads, 4.86 mA tail at tt) takes the 0.4 V data input. Its tail is
+copied from a current-mode bandgap in the same block (one substrate pnp
+against eight, generic_po resistors, a native-input amplifier), whose
+current is a flat voltage over the loads' own poly, so the swing at the
+switch gates holds within a few percent of its 241 mV at tt over process,
+resistor corner, supply and temperature. Its input pair pairs an lvt
+device on DINP with a regular one on DINN, so the pair switches with DINP
+about 0.1 V below DINN, which advances the laser current's rise and
+delays its fall against the data's 60 ps edges and centres the laser
+current's crossing. Two nfet_01v8_lvt
 source followers in isolated p-wells (320 um, body on source) shift its
 outputs down to the switch gates GP and GN through 20 ohm damping
 resistors. Each follower has a fixed 1.5 mA sink, and a 4 mA tail is
@@ -44,8 +53,11 @@ shares TG settles in about 1.5 ns.
 
 The mirror holds the modulation current. IREF (500 uA) less the 5-bit DAC's
 current (binary weighted, 5.5 uA a unit) flows into a bias replica in the
-core: a switch unit on VH (the gates' high level), an off switch unit on VL
-(their low level), a tail unit and a divider unit. A pin amplifier holds
+core: a switch unit on VH (the gates' high level), an off switch of twice
+the unit on VL (their low level), a tail unit and a divider unit. The off
+switch is twice the unit because the laser's step loses the main off
+switch's leakage twice, from the tail while the data is high and in the
+laser's low level while it is low. A pin amplifier holds
 that node, the IREF pin, at PINREF, an nfet Vgs multiplier fed from IBIAS
 near the cathode's on-level, and drives a native nfet_03v3_nvt VGT
 buffer, so the main switch carries 20 times the replica's current whatever
@@ -60,7 +72,8 @@ test mode and to VDD otherwise.
 ```
  DINP/DINN ─► predriver ─PDP/PDN─► level_shift ─GP/GN─► core: switch M1/M2 ─► OUT (laser cathode)
  (CML)        R-loaded CML         lvt followers         │  tail, 20 units          OUTB ─► 20 ohm ─► VDD
-              IBIAS diode (VBN)    VH, VL replica        │  divider VGT─TG─A, speed-up capacitor
+              swing reference      VH, VL replica        │  divider VGT─TG─A, speed-up capacitor
+              IBIAS diode (VBN)                          │
               PL low-level replica followers             │  sense replica ─ SNS ─► atest_mux ─► ATEST / VDD
                                                          │  bias replica ─ IREF node
  IREF ─────────────────────────────────────────────────► mirror_dac: pin amplifier, VGT buffer, 5-bit DAC on VBN
@@ -71,7 +84,7 @@ The blocks are listed below with their files.
 
 | Block | File | Content |
 |---|---|---|
-| predriver | spice/predriver.spice | CML pair, poly loads, VBN bias diode, low-level replica PL |
+| predriver | spice/predriver.spice | offset CML pair, poly loads, bandgap swing reference, VBN bias diode, low-level replica PL |
 | level_shift | spice/level_shift.spice | gate followers and sinks, VH and VL replica followers |
 | core | spice/core.spice, layout/core.py | switch, tail, dividers, sense and bias replicas (drawn) |
 | mirror_dac | spice/mirror_dac.spice | pin amplifier, VGT buffer, 5-bit DAC |
@@ -82,14 +95,17 @@ The blocks are listed below with their files.
 ## 2. Ports
 
 The macro has one supply. The laser, its bias sink, the pad load, the CML
-source and both reference currents are not part of it.
+source and both reference currents are not part of it. The data inputs'
+capacitance is that of the offset input pair at its switching point (AC
+runs of the schematic at tt, ss_hot and ff_cold, 0.5 to 1.5 GHz), which
+the transceiver's CML stage must drive.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | core supply |
-| DINP, DINN | input | CML, high at VDD, 0.4 V swing, 50 ohm source | data |
+| DINP, DINN | input | CML, high at VDD, 0.4 V swing, 50 ohm source; 0.39 to 0.41 pF on DINP, 0.52 to 0.58 pF on DINN | data |
 | IREF | input | 500 uA into the pin, held at 1.14 to 1.37 V | mirror reference |
-| IBIAS | input | 100 uA into the pin, present whenever VDD is | predriver, follower, PINREF and DAC bias |
+| IBIAS | input | 100 uA into the pin, present whenever VDD is | follower, PINREF and DAC bias |
 | OUT | output | 1.25 to 1.75 V | laser cathode |
 | ATEST | analog | forced by the tester at the anode less 1.5 V | sense current in test mode |
 | CSB, SCK, SDI, RST_N | input | 1.8 V CMOS | test register |

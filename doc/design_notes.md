@@ -5,9 +5,11 @@ cause and its fix. Figures name the run that gave them. "Device sweep" means
 a one-off ngspice run of single devices on the kit's models, outside the
 benches. Sections 1 to 13 come from the first circuit, 14 to 31 from the
 work that closed the corners and drew the core and brought the model, and
-32 onward from the work on a production part's margins (the cathode's pull,
-the gate edges, supply rejection and the divider's share), so a later
-section's sizes replace an earlier one's. The mirror of section 36 replaces
+32 to 41 from the work on a production part's margins (the cathode's pull,
+the gate edges, supply rejection and the divider's share), and 42 onward
+from the work on the whole operating range and the crossing (the flat
+swing, the off partners, the offset pair), so a later section's sizes
+replace an earlier one's. The mirror of section 36 replaces
 the pin amplifier and 0.76 VDD reference of sections 10 and 19 to 21.
 
 ## 1. Headroom chain short of the planned budget
@@ -931,3 +933,177 @@ divider's 1.5 ns settling adds pattern dependence, and 15 ohm of damping
 broke the overshoot budget at a crossing (section 33). The budget stays
 unmet, with 21.3 ps at ss_cold and 22.6 ps at ss_hot as the best figures
 (attempt 2) and 17.0 to 28.2 ps in the product.
+
+## 42. The trimmed current at ff, 85 C, 1.71 V (review findings K1, S5)
+
+**Failed.** Trimmed at the tester's point and run at ff, 85 C, 1.71 V, res
+and cap low with a 2.85 V anode, the nominal part gave 7.527 mA and 10 of
+20 mismatch samples fell below 7.52 mA, down to 7.378 mA (trim bench,
+extracted core, section 40).
+
+**Cause.** Two effects, each worth about half. The laser-side switch leaked
+271 uA into the laser's low level there, against 77 uA at tt (corner
+bench, the laser's settled low level less its 2 mA bias), because the
+gates' swing was smallest there (202 mV against 231 mV at tt, section 43).
+And the replicas subtracted the off switch's leakage only once, while the
+laser's step loses it twice: from the tail while the data is high (M2 off
+takes part of it) and in the laser's low level while the data is low (M1
+off still sinks from the laser). The sense ratio error was -4.45% there
+and -0.93% at tt (sense bench, schematic).
+
+**Fix.** The off partners of the sense and the bias replica (XMRO, XMBO)
+are 52 um, twice the switch unit, and drawn again in the core (four
+fingers of 13 um each, layout/core.py). Alone, this moved the ratio error
+at that point from -4.45% to -1.24% and at tt from -0.93% to +0.05%, the
+current at the reset code there from 7.73 to 8.01 mA (sense bench,
+schematic), and the drift of the current at the reset code from the
+tester's point from -3.24% to -2.25% (drift bench, extracted core). With
+the flat swing of section 43 as well, the leakage there fell to 160 uA and
+the trimmed current rose to 7.870 mA (trim bench, extracted core, one
+run).
+
+## 43. The switch gates' swing followed the poly corner (review finding S2)
+
+**Failed.** The gates' settled swing was 231 mV at tt, 255 mV at ss_cold,
+268 mV at ss_hot, 199 mV at ff_cold and 202 mV at ff, 85 C, 1.71 V, res
+low (corner bench, extracted core).
+
+**Cause.** The predriver's tail copied IBIAS, a constant current, into
+generic_po loads, whose sheet resistance moves +15.4% and -12.7% with the
+corner and about 0.09% per kelvin. The followers' steered sinks add 43 to
+48 mV that hardly moves (scratch DC runs).
+
+**Fix.** A current-mode bandgap in the predriver block: one substrate pnp
+against eight, each branch carrying VBE / R1 plus dVBE / R0 over
+generic_po, a pfet_01v8_lvt mirror at L = 2 and a native input pair. It
+gives 108 uA to a new diode line VBR, from which the predriver's tail
+(4.86 mA at tt) and PL's tail are copied in the same 5 um fingers at
+L = 1. Tail current times load is then a flat voltage. The gates' swing is
+227 to 241 mV over the five corners and six crossings, -3.7% to +2.1% of
+tt (corner bench, extracted core, before the offset pair of section 44),
+and the reference costs about 0.23 mA. Its loop has 86.5 to 89.0 deg of
+phase margin and it starts within 0.78 to 0.93 us of a supply that rises
+in 1 us (swing bench, five corners and six crossings). Failures met on the
+way, each mended as stated:
+
+- The tail copied 1.025 to 1.104 times the reference over the corners with
+  eight fingers of 56 um against a diode of 5 um fingers (device sweep at
+  equal Vds), so the tail, PL's tail and the diode share one finger
+  width. At L = 0.5 the swing still spread 6.2% because the tail's drain
+  moves 0.57 to 0.91 V with supply and process, so L = 1 (5.2%, scratch
+  DC runs).
+- At 1 um wide, R1 moved 2% against the 9 um loads at ss and ff, because
+  poly width follows the process (device sweep), so R1 and R0 are 3 um
+  wide. They hold about 9,000 um2 of poly.
+- An amplifier tail on VBN left up to 1.8 mV between the branch nodes,
+  which R1 / R0 multiplies into the reference. The tail is now one finger
+  of the reference's own diode, and the offset is within 0.2 mV (scratch
+  DC runs).
+- 42 ohm loads with the same swing gave 5.08% of overshoot at tt against
+  4.55% at 40 ohm (corner bench), so the loads stay at 40 ohm and the tail
+  grew to 4.86 mA. The typical supply current rose from 17.04 to 17.35 mA
+  (typ bench).
+- With the start-up device disabled the first swing bench printed a
+  start-up time of 0.99 us around a final current of 0.12 pA, so the
+  bench now fails unless the transient's final current matches the
+  settled operating point within 1%.
+- A review's mismatch runs (30 seeds, schematic DC at tt) found the
+  native pair, 10 um x 0.8 um, leaving the two branch nodes a sigma of
+  4.1 mV apart, and the gates' swing a sigma of 3.7%. At four times the
+  area (40 um) the same seeds give 2.0 mV, a reference current sigma of
+  2.2% and a predriver swing sigma of 2.7%.
+- A 20 dB floor on the loop's gain at 10 Hz stopped the bench at ff, 85 C,
+  1.71 V, where the loop's gain is 19.8 dB (the native pair's gain is
+  about 14). The floor is 10 dB, with a check that the feedback is
+  negative at 10 Hz.
+
+The flat swing costs margin at ss_hot, where the swing fell from 268 to
+232 mV and the laser-side leakage rose from 80 to 170 uA. The off partners
+of section 42 carry that leakage into the trim.
+
+## 44. The laser current's fall crossed ahead of its rise (review findings K4, S1)
+
+**Failed.** Every falling edge of the laser current crossed the middle
+level 17 to 29 ps ahead of every rising edge, and each kind of edge spread
+by less than 1.5 ps. The typ bench's PRBS7 deterministic jitter was
+23.5 ps at tt, 22.7 ps of it this offset, and on the 32-bit pattern the
+falls led by 23.0 ps at tt, 29.1 ps at ss_hot and 17.6 ps at ff_cold (typ
+and corner benches, extracted core).
+
+**Cause.** The switch gates crossed at the same delay for both edges
+(62.6 ps after the data boundary at ss_hot, corner bench), so the offset
+arises in the core's response to the gates' crossing.
+
+**Fix.** The predriver's input pair switches with DINP about 0.1 V below
+DINN (98 mV at tt, 82 mV at ss_hot, 122 mV at ff_cold, DC sweep of the
+predriver). Against the source's 60 ps edges this advances the rise and
+delays the fall. XMINP is an lvt device of 420 um and XMINN a regular one
+of 560 um. With the data low, DINP sits only 0.3 V below the switching
+point, so XMINP leaks and lowers GN's high level, and the two high levels
+must stay within 1 mV. The attempts below ran on a scratch copy of the typ
+bench at tt with the first predriver tail. The high-level difference is
+from a DC sweep, except in the last two rows, which are from the sense
+bench.
+
+| Pair (XMINP / XMINN) | Offset at tt (mV) | dj_ps at tt (ps) | High-level difference at ss_hot (mV) |
+|---|---|---|---|
+| 1. Regular, 240 / 120 um | 57 | 14.1 | 1.29 |
+| 2. Regular, 720 / 240 um | 72 | 13.8 | 0.60 |
+| 3. Regular, 1200 / 240 um | 101 | 10.0 | 1.03 |
+| 4. lvt / regular, 480 / 480 um | 114 | 1.9 | 1.11 |
+| 5. lvt / regular, 360 / 480 um | 99 | 5.0 | 0.91 |
+| 6. lvt / regular, 420 / 560 um (product) | 98 | 4.7 | 0.82 |
+
+An offset set by a width ratio shrinks as the devices grow, while the
+threshold difference of an lvt and a regular device does not. In attempt
+3 the large XMINP also slowed DINP's own rise, so the input crossing moved
+5.2 ps the wrong way.
+
+**Failed again.** With the swing reference of section 43 the settled high
+levels stood 1.0 to 1.6 mV apart at the five corners, GP's above GN's
+(sense bench, extracted core). The offset pair leaves the predriver's two
+low levels about 7 mV apart, so the steered pair's off device leaks less
+with the data high than with the data low, and GP's follower carries less
+current in its high state.
+
+**Fix.** GP's fixed sink XSP is 154 um against XSN's 150 um. The high
+levels are then -0.34 to +0.41 mV apart at the five corners (sense bench,
+extracted core).
+
+**Cost.** On rising edges the gates now cross about 15 mV lower, so node A
+dips deeper, and the overshoot rose by about 1 point at every corner. The
+switch-gate rise slowed by about 35 ps, because GN's rise waits on XMINP's
+turn-off and the larger pair loads PDP and PDN, while the laser's own
+edges barely moved. Each input now presents the gate of a 420 or 560 um
+device to the data source. Node A still sits about 4 mV lower with the
+data high than with the data low, from the two switches' different drain
+levels (sense bench, a_one_v and a_zero_v), as it did before.
+
+## 45. The follower fault on a short bench (review finding K5)
+
+**Failed.** The follower sink fault (sinks five times too narrow) failed
+only the model's own edge row, so the sign-off ran the model bench again
+at every corner for it (947 s of a 49-minute CI run). Aimed at the laser
+rise row of the corner bench instead, it gave 234.8 ps at tt, 211.4 ps at
+ff_cold and 226.5 ps at ff_low_anode against 150 ps, but at ss_cold and
+ss_hot the gates' edges did not span 10 to 90% within their bits and the
+bench printed no figure, which the fault check reports as an error, not a
+catch.
+
+**Fix.** The fault is caught by the row sense_ratio. The fixed sinks also
+set the gates' high level (1.248 V at tt on the patched copy against
+1.141 V), while the replica VH keeps its own sink, so the ratio error is
++15.0 to +16.5% at the five corners against ±8% (sense bench, extracted
+core). The fault check ran five sense runs in 334 s.
+
+## 46. Nets of the margins work without wire loads (review finding K6)
+
+**Failed.** EP, EN, KS and the replica edge nodes in the level shifter, and
+BUFG, OA, FA, FB, MBG and the PINREF chain in the mirror carried no
+estimated wire load, unlike the older nets of those blocks.
+
+**Fix.** Each has a load from an estimated length at 0.1 fF/um (met1
+0.5 um wide over field), 1 to 8 fF. The edges moved by under 1 ps, the
+mirror loop's phase margin by under 0.3 deg, and the supply step's figure
+after 20 ns from 0.11 to 0.21% at tt (corner, loop and supply benches,
+extracted core).
