@@ -1107,3 +1107,45 @@ estimated wire load, unlike the older nets of those blocks.
 mirror loop's phase margin by under 0.3 deg, and the supply step's figure
 after 20 ns from 0.11 to 0.21% at tt (corner, loop and supply benches,
 extracted core).
+
+## 47. Crossing runs of this work
+
+Each block's shortest benches ran once more at the crossings of the
+specification's ranges that the locked corners do not pair (the benches
+of `make crossings`, benches/crossings.toml, extracted core, one run each,
+no mismatch). The corner, sense, loop and swing benches ran before the
+swing reference's amplifier pair was enlarged (section 43), which moved
+the nominal swing at tt from 241.2 to 240.8 mV. The table replaces
+section 40's.
+
+| Crossing | Gate swing (mV) | Rise / fall (ps) | Overshoot (%) | Ratio error (%) | High levels apart (mV) | Mirror / reference margin (deg) | Reference start-up (us) | Trimmed current (mA) | Tail margin (mV) | Drift, all / anode (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -20 C, res and cap low, 2.85 V | 232.3 | 65.4 / 94.3 | 4.54 | +0.96 | -0.41 | 78.8 / 88.5 | 0.92 | 8.007 | 133.6 | -0.89 / -0.85 |
+| ff, 1.89 V, -20 C, res and cap high, 3.15 V | 240.1 | 59.9 / 92.2 | 6.10 | +0.64 | +0.52 | 79.6 / 86.5 | 0.78 | 8.148 | 405.4 | -1.59 / -1.28 |
+| ff, 1.71 V, 85 C, res and cap low, 2.85 V | 238.3 | 72.9 / 108.7 | 4.99 | +0.66 | **+2.15** | 83.3 / 89.0 | 0.87 | 8.035 | 263.1 | +1.01 / -0.92 |
+| ff, 1.89 V, 85 C, res and cap low, 3.15 V | 241.2 | 70.4 / 106.8 | 5.47 | +0.48 | **+2.19** | 83.1 / 88.0 | 0.80 | 8.204 | 428.7 | +1.29 / -1.01 |
+| ss, 1.71 V, -20 C, res and cap high, 3.15 V | 232.9 | 68.6 / 97.2 | 5.61 | +0.86 | -0.32 | 80.0 / 87.9 | 0.89 | 8.144 | 138.9 | +1.00 / -0.92 |
+| ff, 1.89 V, -20 C, res and cap low, 2.85 V | 239.4 | 57.0 / 90.2 | 4.81 | +0.33 | +0.39 | 77.3 / 86.8 | 0.80 | 7.973 | 397.9 | -1.49 / -1.17 |
+
+Every bench decided every bit right. The gates' swing is -3.5% to +0.2% of
+tt, the overshoot at most 6.10% against the 6.5% budget, the drift inside
+±2.5% and the anode alone inside ±1.5%, and the tail margin at least
+133.6 mV at the slow, cold crossings. The trimmed current at ff, 85 C,
+1.71 V, 2.85 V is 8.035 mA, 0.43% above 8 mA (the locked corners' own runs
+are in the datasheet). Its 30 mismatch samples, run outside CI with the
+lock's seeds while the reference's pair was being enlarged (samples 16 to
+30 on the final pair), gave 7.550 to 8.129 mA, the lowest at sample 16,
+with a mean of 7.92 mA (trim bench, extracted core).
+
+**Failed.** The two gates' settled high levels stand 2.15 and 2.19 mV apart
+at ff, 85 C, against the 1 mV budget that the locked corners meet, because
+the offset pair's lvt device leaks 54 uA there with the data low (review
+row S6). Not mended. A smaller offset gives up part of the centred
+crossing, and the overshoot there is at most 5.47%. Listed.
+
+**Failed.** In one pass of these runs, with six sense runs at once on a
+fully loaded machine, the sense bench ended twice without the register in
+test mode (ss, 1.71 V, -20 C, res low and ff, 1.89 V, -20 C, 2.85 V): the
+register never took the test-mode frame and TEST stayed low. The bench
+failed as it should. The same decks, run again two at a time, took the
+frame and gave the figures above. The cause was not found.
