@@ -26,42 +26,49 @@ the ATEST pin.
 
 The table below gives every row of the specification and the project's
 own rows, each at its worst corner, from the sign-off run that `.ci/run`
-makes (`signoff run signoff/sortail.toml`). "Extracted" means that the
-core is simulated from its drawn layout with its extracted capacitance and
-the other blocks from their schematics. Only a last line of SIGNOFF PASS
-from `signoff` is signed off. The sortail datasheet (doc/datasheet.md)
+makes (`signoff run signoff/sortail.toml`) on a clean clone of this
+release; the model bench's rows come from the second such run, after its
+time-out was raised (datasheet, section 7). "Extracted" means that the
+core is simulated from its drawn layout with its extracted capacitance
+and the other blocks from their schematics. Only a last line of SIGNOFF
+PASS from `signoff` is signed off. The sortail datasheet (doc/datasheet.md)
 gives every corner.
 
 | Row | Limit | Worst | Corner | Run | Netlist |
 |---|---|---|---|---|---|
-| Modulation current after trim | 7.52 to 8.48 mA | 7.754 mA | ff_low_anode | trim | extracted |
-| Same, 30 mismatch samples | 7.52 to 8.48 mA | 7.631 mA | tt | trim | extracted |
-| Rise, 10 to 90% | 150 ps (stretch 100) | 77.5 ps | ss_hot | corner | extracted |
-| Fall, 10 to 90% | 150 ps | 114.7 ps | ss_hot | corner | extracted |
-| Overshoot | 8% | 4.71% | ss_cold | corner | extracted |
-| Sense ratio error before trim | ±8% | -1.10% | ff_low_anode | sense | extracted |
-| Same, 30 mismatch samples | ±8% | -4.32% | tt | sense | extracted |
-| Core supply current, less switch and sense | 18 mA at tt | 17.04 mA | tt | typ | extracted |
-| Tail margin above Vdsat, trimmed | 100 mV at ss_cold | 136.5 mV | ss_cold | trim | extracted |
-| Model rise against the transistors | 15% | 7.9% | ss_cold | model | model |
-| Mirror loop phase margin | 60 deg | 77.8 deg | ff_cold | loop | extracted |
+| Modulation current after trim | 7.52 to 8.48 mA | 7.973 / 8.160 mA | ff_low_anode / ff_cold | trim | extracted |
+| Same, 30 mismatch samples | 7.52 to 8.48 mA | 7.617 to 8.246 mA | tt | trim | extracted |
+| Same, 30 mismatch samples at ff, 85 C, 1.71 V, 2.85 V anode | 7.52 to 8.48 mA | 7.551 to 8.131 mA | ff_low_anode at 85 C, 1.71 V | trim | extracted |
+| Rise, 10 to 90% | 150 ps (stretch 100) | 85.3 ps | ss_hot | corner | extracted |
+| Fall, 10 to 90% | 150 ps | 114.3 ps | ss_hot | corner | extracted |
+| Overshoot | 8% | 5.99% | tt | corner | extracted |
+| Sense ratio error before trim | ±8% | +1.06% | ss_cold | sense | extracted |
+| Same, 30 mismatch samples | ±8% | -4.11% | tt | sense | extracted |
+| Core supply current, less switch and sense | 18 mA at tt | 17.48 mA | tt | typ | extracted |
+| Tail margin above Vdsat, trimmed | 100 mV at ss_cold | 134.2 mV | ss_cold | trim | extracted |
+| Model rise against the transistors | 15% | MODEL_ERR | MODEL_ERR_AT | model | model |
+| Mirror loop phase margin | 60 deg | 77.3 deg | ff_cold | loop | extracted |
 | Bits decided wrongly, PRBS7 | 0 at tt | 0 | tt | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | every corner | corner | extracted |
 | Test register: failed checks, unknown outputs after reset | 0 | 0, 0 | | logic | RTL |
 | Test register: route violations, worst setup and hold slack | 0, 0 ns | 0, 0.161 ns, 0.206 ns | slow, fast | flow | routed |
-| PRBS7 deterministic jitter (stretch) | 25 ps | 28.2 ps | ss_hot | model | model |
-| Model's own rise (own row) | 150 ps | 79.8 ps | ss_hot | model | model |
-| Current at the reset code, from the tester's point (own row) | ±2.5% | +2.19% | ff_cold | drift | extracted |
-| Same, anode alone (own row) | ±1.5% | -1.24% | ff_cold | drift | extracted |
-| Supply step of 50 mV, at once (own row) | ±15% | +19.6% | ss_cold | supply | extracted |
-| Same, 20 ns after (own row) | ±2% | +0.52% | ss_hot | supply | extracted |
-| Same, settled (own row) | ±1% | +0.24% | tt | supply | extracted |
-| Switched against constant tail, slower edge (stretch) | reported | 2.77% | tt | constant | schematic |
+| PRBS7 deterministic jitter (stretch) | 25 ps | MODEL_DJ | MODEL_DJ_AT | model | model |
+| Transistors' PRBS7 deterministic jitter (own row) | 10 ps at tt | 4.01 ps | tt | typ | extracted |
+| Model's own rise (own row) | 150 ps | MODEL_RISE | MODEL_RISE_AT | model | model |
+| Swing reference phase margin (own row) | 60 deg | 85.0 deg | ff_cold | swing | extracted |
+| Swing reference start-up (own row) | 5 us | 0.93 us | ss_cold | swing | extracted |
+| Current at the reset code, from the tester's point (own row) | ±2.5% | -1.49% | ff_cold | drift | extracted |
+| Same, anode alone (own row) | ±1.5% | -1.17% | ff_cold | drift | extracted |
+| Supply step of 50 mV, at once (own row) | ±15% | +19.5% | ss_cold | supply | extracted |
+| Same, 20 ns after (own row) | ±2% | +0.73% | ss_hot | supply | extracted |
+| Same, settled (own row) | ±1% | +0.26% | tt | supply | extracted |
+| Switched against constant tail, slower edge (stretch) | reported | 4.16% | tt | constant | schematic |
 
-Two figures miss their targets: the supply step's at-once figure, an own
-row that stands in signoff/pending, and the deterministic jitter, a
-stretch row that gates nothing. The other open items are listed in
-section 3.
+One row misses its target: the supply step's at-once figure, an own row
+that stands in signoff/pending with three recorded attempts. The gates'
+swing is held within -3.3% of tt at the five corners (corner bench), and
+the crossing of the laser current is centred. The other open items are
+listed in section 3.
 
 ## 1. Set-up and use
 
@@ -142,23 +149,32 @@ Four faults are planted, each a patch that the run applies to a copy.
 ## 3. Open items
 
 Everything below stands in signoff/pending, which `signoff run` prints.
+Figures are from the sign-off run of `.ci/run` unless another run is
+named.
 
-- A 50 mV, 100 ps supply step moves the current 16.0 to 19.6% at once
+- A 50 mV, 100 ps supply step moves the current 16.2 to 19.5% at once
   (supply bench, extracted core) against a 15% budget, because the switch
   gates' high level follows VDD and the divider passes node A's rise to the
-  tail before VGT can move. After 20 ns and settled it is within 0.6%.
+  tail before VGT can move. After 20 ns and settled it is within 0.73%.
 - At equal overshoot the switched tail beats the constant tail on the
-  slower edge by 2.77% (tt) and 3.37% (ss_hot), against a 10% design target
+  slower edge by 4.16% (tt) and 5.22% (ss_hot), against a 10% design target
   (constant bench, schematic core).
-- The switch gates move in 126.6 ps up and 115.6 ps down at ss_hot against
-  a 90 ps design budget, and the fall is 114.7 ps against 100 ps (corner
-  bench, extracted core).
-- The model's PRBS7 deterministic jitter is 17.0 to 28.2 ps against a 20 ps
-  design budget and the 25 ps stretch row (model bench).
-- The typical supply current is 17.04 mA against a 16 mA design target
-  (typ bench, extracted core).
+- The switch gates move in 166.7 ps up and 105.3 ps down at ss_hot against
+  a 90 ps design budget, and the fall is 114.3 ps against 100 ps (corner
+  bench, extracted core). The offset input pair slowed the gates' rise.
+- MODEL_DJ_OPEN
+- The typical supply current is 17.48 mA against a 16 mA design target
+  and the 17.5 mA budget of this release (typ bench, extracted core).
 - The ATEST pfet is 361 to 510 ohm at the ss corners against a 250 ohm
   design budget (mux deck tests/cases/mux_steering.sp, schematic).
-- With VDD up and IBIAS absent the laser-side switch sinks 24 to 33 mA
-  (design review row M4, schematic operating points), so IBIAS must be
-  present whenever VDD is.
+- At ff, 85 C the two switch gates' settled high levels stand 2.2 mV apart
+  against a 1 mV budget (sense bench at two crossings, extracted core); the
+  five locked corners hold -0.34 to +0.41 mV.
+- The swing reference's resistors take about 8,900 um2 of poly, with no
+  area budget yet.
+- There is no safe state yet: a power-up with every bias arriving at once
+  overdrives the laser, and with VDD up and IBIAS absent the laser-side
+  switch sinks about 30 mA (design review rows K2, K3 and M4, schematic
+  operating points), so IBIAS must be present whenever VDD is.
+- A whole sign-off ran in 61 minutes on 8 cores, over the 45-minute
+  budget: the two 30-sample rows of the trim bench take about half of it.

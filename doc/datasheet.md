@@ -134,52 +134,68 @@ specification's.
 
 | Characteristic | Limit | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Modulation current after trim | 7.52 to 8.48 | 7.754 | 7.931 | 7.963 | mA | trim | extracted |
-| Modulation current after trim, 30 mismatch samples at tt | 7.52 to 8.48 | 7.631 | 7.927 (mean) | 8.319 | mA | trim | extracted |
-| Modulation current at reset code 18, untrimmed | reported | 7.969 | 8.043 | 8.164 | mA | sense | extracted |
-| Same, 30 mismatch samples at tt | reported | 7.729 | 8.032 (mean) | 8.322 | mA | sense | extracted |
-| Rise, 10 to 90% | 150 (stretch 100) | 60.2 | 65.6 | 77.5 | ps | corner | extracted |
-| Fall, 10 to 90% | 150 | 87.7 | 99.1 | 114.7 | ps | corner | extracted |
-| Overshoot, share of the step | 8 | 3.10 | 4.20 | 4.71 | % | corner | extracted |
-| Sense ratio error before trim | ±8 | -1.10 | -0.93 | 0.55 | % | sense | extracted |
-| Sense ratio error, 30 mismatch samples at tt | ±8 | -4.32 | -0.87 (mean) | 3.71 | % | sense | extracted |
-| Core supply current, less both switch branches | 18 at tt | | 17.04 | | mA | typ | extracted |
-| Tail margin above Vdsat, trimmed, normal mode | 100 at ss_cold | 136.5 | 278.8 | 401.7 | mV | trim | extracted |
-| Mirror loop phase margin | 60 | 77.8 | 80.8 | 84.5 | deg | loop | extracted |
-| IREF pin below VDD, code 18 | | 394 | 553 | 686 | mV | sense | extracted |
+| Modulation current after trim | 7.52 to 8.48 | 7.973 | 8.073 | 8.160 | mA | trim | extracted |
+| Modulation current after trim, 30 mismatch samples at tt | 7.52 to 8.48 | 7.617 | | 8.246 | mA | trim | extracted |
+| Same, 30 samples at ff, 85 C, 1.71 V, res and cap low, 2.85 V anode | 7.52 to 8.48 | 7.551 | | 8.131 | mA | trim | extracted |
+| Modulation current at reset code 18, untrimmed | reported | 8.084 | 8.188 | 8.273 | mA | sense | extracted |
+| Same, 30 mismatch samples at tt | reported | 7.862 | | 8.306 | mA | sense | extracted |
+| Rise, 10 to 90% | 150 (stretch 100) | 55.5 | 65.4 | 85.3 | ps | corner | extracted |
+| Fall, 10 to 90% | 150 | 89.5 | 98.9 | 114.3 | ps | corner | extracted |
+| Overshoot, share of the step | 8 | 4.81 | 5.99 | 5.99 | % | corner | extracted |
+| Switch gates' swing | ±5% of tt (budget) | 232.9 | 240.8 | 240.8 | mV | corner | extracted |
+| Sense ratio error before trim | ±8 | 0.33 | 0.76 | 1.06 | % | sense | extracted |
+| Sense ratio error, 30 mismatch samples at tt | ±8 | -4.11 | | 2.95 | % | sense | extracted |
+| Core supply current, less both switch branches | 18 at tt | | 17.48 | | mA | typ | extracted |
+| Tail margin above Vdsat, trimmed, normal mode | 100 at ss_cold | 134.2 | 279.7 | 405.0 | mV | trim | extracted |
+| Mirror loop phase margin | 60 | 77.3 | 80.6 | 84.6 | deg | loop | extracted |
+| Swing reference phase margin | 60 (own row) | 85.0 | 86.0 | 86.9 | deg | swing | extracted |
+| Swing reference start-up from a 1 us supply ramp | 5 (own row) | 0.80 | 0.81 | 0.93 | us | swing | extracted |
+| IREF pin below VDD, code 18 | | 393 | 553 | 686 | mV | sense | extracted |
 | Bits decided wrongly, PRBS7 | 0 at tt | | 0 | | | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | 0 | 0 | | corner | extracted |
-| Model rise against the transistors | 15 | 2.9 | 4.0 | 7.9 | % | model | model |
-| Deterministic jitter, PRBS7 | stretch 25 | 17.0 | 22.3 | 28.2 | ps | model | model |
-| Current at the reset code, from the tester's point | ±2.5 (budget) | -1.62 | -0.98 | +2.19 | % | drift | extracted |
-| Same, anode alone | ±1.5 (budget) | -1.24 | -0.98 | -0.80 | % | drift | extracted |
-| 50 mV supply step, at once | ±15 (budget) | +16.0 | +18.1 | +19.6 | % | supply | extracted |
+| Deterministic jitter, PRBS7, transistors | 10 at tt (own row) | | 4.01 | | ps | typ | extracted |
+| Model rise against the transistors | 15 | MODEL_ERR_MIN | 3.2 | MODEL_ERR_MAX | % | model | model |
+| Deterministic jitter, PRBS7, model | stretch 25 | MODEL_DJ_MIN | 5.03 | MODEL_DJ_MAX | ps | model | model |
+| Current at the reset code, from the tester's point | ±2.5 (budget) | -1.49 | -0.95 | +1.00 | % | drift | extracted |
+| Same, anode alone | ±1.5 (budget) | -1.17 | -0.95 | -0.77 | % | drift | extracted |
+| 50 mV supply step, at once | ±15 (budget) | +16.2 | +18.2 | +19.5 | % | supply | extracted |
 
-The sigma of the 30 trimmed samples is 0.150 mA, that of the sense ratio
-error 1.75 points. The supply current counts the sense replica's 0.4 mA in
-normal mode. The deterministic jitter misses its stretch target at ss_cold
-(27.0 ps) and ss_hot (28.2 ps), which gates nothing. The last three rows
-are the project's own design budgets, not the specification's limits.
+The trimmed samples' lowest value at ff, 85 C, 1.71 V (sample 16 of the
+fixed seeds) is 0.4% above the limit, and the same sample is the lowest
+at tt, so the sense replica's own mismatch sets it. Over the 30 samples
+at tt the sense ratio error has a mean of +0.08% and a sigma of 1.52
+points, and the trimmed current a mean of 8.006 mA and a sigma of
+0.131 mA. The
+supply current counts the sense replica's 0.4 mA in normal mode. The
+swing's budget row and the last three rows are the project's own design
+budgets, not the specification's limits.
 
 Each corner's edges and levels are given below (extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode | Run |
 |---|---|---|---|---|---|---|
-| Rise (ps) | 65.6 | 63.6 | 77.5 | 60.2 | 62.7 | corner |
-| Fall (ps) | 99.1 | 98.6 | 114.7 | 87.7 | 88.1 | corner |
-| Overshoot (%) | 4.20 | 4.71 | 4.43 | 3.10 | 3.39 | corner |
-| Switch gate rise (ps) | 108.0 | 112.4 | 126.6 | 96.3 | 97.8 | corner |
-| Switch gate fall (ps) | 94.3 | 97.0 | 115.6 | 80.8 | 82.4 | corner |
-| Tail gate dip (mV) | 14.2 | 16.3 | 16.4 | 11.6 | 12.4 | corner |
-| Dip delay after the gates cross (ps) | 21.4 | 22.4 | 26.3 | 17.5 | 21.2 | corner |
-| Switch gate high (V) | 1.141 | 1.018 | 1.055 | 1.235 | 1.235 | sense |
-| Node A (V) | 0.392 | 0.236 | 0.299 | 0.494 | 0.487 | sense |
-| Tail gate TG (V) | 0.638 | 0.689 | 0.646 | 0.630 | 0.629 | sense |
-| VGT (V) | 0.665 | 0.739 | 0.684 | 0.645 | 0.645 | sense |
-| IREF pin (V) | 1.247 | 1.316 | 1.287 | 1.204 | 1.205 | sense |
+| Rise (ps) | 65.4 | 69.9 | 85.3 | 55.5 | 57.0 | corner |
+| Fall (ps) | 98.9 | 97.3 | 114.3 | 89.5 | 90.2 | corner |
+| Overshoot (%) | 5.99 | 4.97 | 5.35 | 5.50 | 4.81 | corner |
+| Switch gate rise (ps) | 144.6 | 150.1 | 166.7 | 131.7 | 130.5 | corner |
+| Switch gate fall (ps) | 89.6 | 90.2 | 105.3 | 81.2 | 82.1 | corner |
+| Switch gates' swing (mV) | 240.8 | 232.9 | 237.2 | 239.5 | 239.5 | corner |
+| Tail gate dip (mV) | 19.0 | 18.5 | 17.8 | 18.8 | 19.6 | corner |
+| Dip delay after the gates cross (ps) | 27.6 | 28.8 | 32.7 | 23.3 | 23.4 | corner |
+| GP high, data high (V) | 1.1439 | 1.0165 | 1.0543 | 1.2409 | 1.2408 | sense |
+| GN high, data low (V) | 1.1436 | 1.0169 | 1.0543 | 1.2404 | 1.2405 | sense |
+| High levels apart (mV) | +0.30 | -0.34 | +0.08 | +0.41 | +0.39 | sense |
+| Node A, data high / low (V) | 0.394 / 0.398 | 0.234 / 0.239 | 0.296 / 0.300 | 0.499 / 0.503 | 0.491 / 0.503 | sense |
+| Tail gate TG (V) | 0.639 | 0.689 | 0.649 | 0.629 | 0.628 | sense |
+| VGT (V) | 0.666 | 0.740 | 0.688 | 0.644 | 0.644 | sense |
+| IREF pin (V) | 1.247 | 1.317 | 1.289 | 1.204 | 1.204 | sense |
 
-The sense bench's levels are taken from its transient in a run of ones, in
-test mode at code 18.
+The sense bench's levels are taken from its transient in test mode at
+code 18, in the settled runs of five ones (GP's high level, node A with
+the data high, TG, VGT and the pin) and of five zeros (GN's high level,
+node A with the data low). Node A sits about 4 mV lower with the data
+high, because the laser-side switch's drain, the cathode, sits below
+OUTB.
 
 ![Laser current and tail gate at every corner](laser_current.png)
 
@@ -194,19 +210,21 @@ the 32-bit pattern.
 
 | Figure | tt, switched | tt, constant | ss_hot, switched | ss_hot, constant |
 |---|---|---|---|---|
-| Predriver tail current (mA) | 4.50 | 3.91 | 4.50 | 3.83 |
-| Rise (ps) | 60.8 | 59.9 | 71.3 | 69.6 |
-| Fall (ps) | 94.6 | 97.3 | 109.0 | 112.8 |
-| Overshoot (%) | 4.04 | 3.82 | 4.11 | 4.29 |
+| Predriver tail parameter itail (mA) | 4.50 | 3.50 | 4.50 | 3.53 |
+| Rise (ps) | 60.6 | 58.9 | 78.9 | 76.2 |
+| Fall (ps) | 94.6 | 98.7 | 108.8 | 114.8 |
+| Overshoot (%) | 5.31 | 5.28 | 4.82 | 4.78 |
 
-At equal overshoot the switched tail shortens the slower edge, the fall, by
-2.77% at tt and 3.37% at ss_hot, and the rise is 1.4 to 2.4% longer
+The parameter itail scales the predriver's tail from the swing
+reference, which gives 4.86 mA at tt at its product value of 4.5 mA. At
+equal overshoot the switched tail shortens the slower edge, the fall, by
+4.16% at tt and 5.22% at ss_hot, and the rise is 2.9 to 3.5% longer
 (constant bench, schematic). The design target was 10%. The fall's last
 part is the cathode recharging through the laser's 20 ohm and 0.53 pF after
 the switch is off, which no tail current can speed, so the gain follows
 the divider's share at the crossover and levels off as it grows (sortail
 design notes, sections 17 and 38). The dip that the divider passes to the
-tail gate is 11.6 to 16.4 mV (section 4).
+tail gate is 17.8 to 19.6 mV (section 4).
 
 ![Switched and constant tail at equal overshoot](constant.png)
 
@@ -224,11 +242,11 @@ core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Code found | 19 | 19 | 19 | 20 | 20 |
-| Sense current at the code (uA) | 400.4 | 399.7 | 399.7 | 397.5 | 397.5 |
-| Residual at the tester (%) | 0.11 | -0.08 | -0.08 | -0.64 | -0.64 |
-| Modulation current, normal mode (mA) | 7.931 | 7.963 | 7.858 | 7.945 | 7.754 |
-| Change from test mode (%) | 0.084 | 0.059 | 0.079 | 0.072 | 0.072 |
+| Code found | 19 | 19 | 19 | 19 | 19 |
+| Sense current at the code (uA) | 400.8 | 400.0 | 400.0 | 402.7 | 402.7 |
+| Residual at the tester (%) | 0.19 | -0.01 | -0.01 | 0.69 | 0.69 |
+| Modulation current, normal mode (mA) | 8.073 | 7.997 | 8.003 | 8.160 | 7.973 |
+| Change from test mode (%) | 0.081 | 0.056 | 0.079 | 0.065 | 0.066 |
 
 The DAC subtracts code times 5.5 uA from IREF. The model bench measures the
 modulation current at code 0 and with each bit alone from transistor
@@ -241,8 +259,10 @@ extracted core).
 ![Modulation current against the trim code](trim.png)
 
 The trim reads the sense replica, so a trimmed part carries the sense
-ratio's mismatch. Over 30 mismatch samples at tt the trimmed current lies
-from 7.631 to 8.319 mA (trim bench, extracted core).
+ratio's mismatch. Over 30 mismatch samples the trimmed current lies from
+7.617 to 8.246 mA at tt, and from 7.551 to 8.131 mA at ff, 85 C, 1.71 V,
+res and cap low with a 2.85 V anode, the lowest point of the
+specification's ranges (trim bench, extracted core).
 
 ### 6.1 Current at a fixed code
 
@@ -256,16 +276,18 @@ alone.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold, ff_low_anode |
 |---|---|---|---|---|
-| At the tester's point (mA) | 8.024 | 8.082 | 8.082 | 7.972 |
-| Anode 2.85 / 3.0 / 3.15 V (mA) | 7.945 / 8.024 / 8.099 | 8.058 / 8.134 / 8.208 | 7.951 / 8.015 / 8.076 | 7.952 / 8.052 / 8.147 |
-| Largest departure from the tester's point (%) | -0.98 | +1.56 | -1.62 | +2.19 |
-| Anode alone (%) | -0.98 | -0.94 | -0.80 | -1.24 |
+| At the tester's point (mA) | 8.168 | 8.159 | 8.159 | 8.190 |
+| Anode 2.85 / 3.0 / 3.15 V (mA) | 8.091 / 8.168 / 8.243 | 8.092 / 8.168 / 8.241 | 8.099 / 8.161 / 8.221 | 8.068 / 8.163 / 8.256 |
+| Largest departure from the tester's point (%) | -0.95 | +1.00 | +0.75 | -1.49 |
+| Anode alone (%) | -0.95 | -0.92 | -0.77 | -1.17 |
 
 The cathode moves node A through the switch's drain-induced barrier
 lowering, which the 0.2 um switch and the divider's DC share of 0.10 keep
-small. The largest departure at ff comes from the supply, the temperature
-and the laser-side switch's leakage with the data low, which falls when
-cold and which the sense replica cannot see.
+small. The replicas' off partners of twice the unit carry the off
+switch's leakage, which grows when hot, into the bias and the trim, so
+the current at ff, 85 C, 1.71 V with a 2.85 V anode departs only +1.01%
+from the tester's point (drift bench at that crossing, design notes,
+section 47).
 
 ### 6.2 Supply rejection
 
@@ -275,9 +297,9 @@ modulation current before the step (supply bench, extracted core).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode | Budget |
 |---|---|---|---|---|---|---|
-| At once (%) | +18.1 | +19.6 | +16.0 | +19.2 | +19.1 | ±15 |
-| 20 ns after the step (%) | +0.11 | +0.19 | +0.52 | +0.08 | +0.06 | ±2 |
-| Settled (%) | +0.24 | +0.17 | +0.23 | +0.22 | +0.19 | ±1 |
+| At once (%) | +18.2 | +19.5 | +16.2 | +19.3 | +19.3 | ±15 |
+| 20 ns after the step (%) | +0.23 | +0.30 | +0.73 | +0.10 | +0.12 | ±2 |
+| Settled (%) | +0.26 | +0.17 | +0.23 | +0.22 | +0.20 | ±1 |
 
 The at-once figure misses its budget. The switch gates' high level follows
 VDD through the predriver and the followers, so node A rises about 44 mV,
@@ -385,14 +407,16 @@ bits (sortail design notes, sections 31 and 39).
 
 The core (switch pair, 20 tail units with dummies, both replicas with their
 off partners, dividers and speed-up capacitors) is drawn by `layout/core.py`,
-a klayout.db script, as a 67.1 um x 145.8 um cell (9790 um2). The switch's
+a klayout.db script, as a 69.8 um x 145.8 um cell (10175 um2). The
+replicas' off partners are four fingers each, twice the replica switch's
+two. The switch's
 fingers carry the replica switches at their centre. The 20 tail units and
 both replica tail units sit in one row of two halves around a central
 substrate tap, with the replica units beside the centre and a dummy at each
 end of each half, so the replicas share the main array's centroid.
 `signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and
 Magic's rules), LVS and extraction. The extracted core of the sign-off run
-carries 469 fF on A, 182 fF on TG, 114 fF on OUT and 122 fF on OUTB
+carries 469 fF on A, 182 fF on TG, 114 fF on OUT and 131 fF on OUTB
 (every extracted capacitor on the net, couplings counted on both of their
 nets).
 
@@ -486,12 +510,19 @@ The items below are listed in signoff/pending or are stretch targets.
 
 | Item | Figure | Target | Run |
 |---|---|---|---|
-| Current jump at once after a 50 mV, 100 ps supply step | 16.0 to 19.6% | 15% (design budget) | supply bench, extracted core |
-| Trimmed current at ff, 1.71 V, 85 C, 2.85 V anode, 20 mismatch samples | 7.378 to 7.968 mA, 10 below 7.52 mA | 7.52 mA | trim bench at that crossing, extracted core, outside CI |
-| Switched tail's gain on the slower edge at equal overshoot | 2.77% (tt), 3.37% (ss_hot) | 10% (design target) | constant bench, schematic core |
-| Switch-gate edges at ss_hot | 126.6 ps up, 115.6 ps down | 90 ps (design budget) | corner bench, extracted core |
-| Fall at ss_hot | 114.7 ps | 100 ps (design budget) | corner bench, extracted core |
-| PRBS7 deterministic jitter | 17.0 to 28.2 ps | 20 ps (design budget), 25 ps (stretch) | model bench, model |
-| Core supply current at tt | 17.04 mA | 16 mA (design target) | typ bench, extracted core |
+| Current jump at once after a 50 mV, 100 ps supply step | 16.2 to 19.5% | 15% (design budget) | supply bench, extracted core |
+| Switched tail's gain on the slower edge at equal overshoot | 4.16% (tt), 5.22% (ss_hot) | 10% (design target) | constant bench, schematic core |
+| Switch-gate edges at ss_hot | 166.7 ps up, 105.3 ps down | 90 ps (design budget) | corner bench, extracted core |
+| Fall at ss_hot | 114.3 ps | 100 ps (design budget) | corner bench, extracted core |
+| PRBS7 deterministic jitter, model | MODEL_DJ_RANGE | 10 ps (design budget), 25 ps (stretch) | model bench, model |
+| Core supply current at tt | 17.48 mA | 16 mA (design target), 17.5 mA (budget of this release) | typ bench, extracted core |
 | ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) | mux deck, schematic |
-| Laser-side current with IBIAS absent | 24 to 33 mA | none | DC operating points, schematic, design review row M4 |
+| Switch gates' high levels apart at ff, 85 C | 2.15 and 2.19 mV | 1 mV (design budget) | sense bench at two crossings, extracted core |
+| Swing reference's resistor area | about 8,900 um2 | none yet | netlist |
+| Laser-side current with IBIAS absent | about 30 mA at tt | none | DC operating point, schematic, design review |
+| Laser current at power-up with every bias at once | about three times its settled value (margins release) | none yet | runs of the design review |
+| Time of a whole sign-off on 8 cores | 61 minutes | 45 minutes (budget) | `.ci/run` on a clean clone |
+
+The lowest trimmed sample at ff, 85 C, 1.71 V meets the specification by
+0.4% (section 4). The predriver, level shifter, mirror and mux are still
+simulated from their schematics with estimated wire loads.

@@ -960,7 +960,14 @@ schematic), and the drift of the current at the reset code from the
 tester's point from -3.24% to -2.25% (drift bench, extracted core). With
 the flat swing of section 43 as well, the leakage there fell to 160 uA and
 the trimmed current rose to 7.870 mA (trim bench, extracted core, one
-run).
+run), and with the offset pair of section 44 to 8.035 mA. In the sign-off
+run of `.ci/run` the locked row's 30 samples there lie from 7.551 to
+8.131 mA, and the 30 samples at tt from 7.617 to 8.246 mA. Sample 16 is
+the lowest in both, 5.6 to 6.0% below the nominal part, so its own sense
+replica mismatch sets it, and it meets the limit by 0.4%. The samples at
+ff, 85 C sit 1.3% below the nominal part on average, against 0.8% at tt,
+because the leakage grows faster than linearly with a smaller swing or a
+lower threshold.
 
 ## 43. The switch gates' swing followed the poly corner (review finding S2)
 
