@@ -1156,3 +1156,17 @@ test mode (ss, 1.71 V, -20 C, res low and ff, 1.89 V, -20 C, 2.85 V): the
 register never took the test-mode frame and TEST stayed low. The bench
 failed as it should. The same decks, run again two at a time, took the
 frame and gave the figures above. The cause was not found.
+
+## 48. The model bench ran out of time in a whole sign-off
+
+**Failed.** The first `.ci/run` of this work on a clean clone ended in
+SIGNOFF FAIL after 61 minutes: the model bench had not finished after its
+20 minutes at four of the five corners, so model_rise, model_edge and
+dj_stretch had no value. Alone, the bench takes about 7 minutes a corner.
+
+**Cause.** The locked row at ff, 85 C, 1.71 V added 30 trim samples to the
+30 at tt, and the sign-off runs the five model benches beside them on the
+same 8 cores.
+
+**Fix.** The model bench's time-out is 45 minutes. The run's other figures
+did not depend on it, and the datasheet quotes them from that first run.
