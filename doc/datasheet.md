@@ -396,10 +396,15 @@ figure of the table is the model's.
 | Eye width over the records (ps) | 376.7 | 372.0 | 370.8 | 382.1 | 378.6 |
 | Eye height at the best phase (mA) | 7.995 | 8.015 | 7.918 | 8.117 | 7.877 |
 
-The eye is open to within 2% of its full step at mid-bit. The
-deterministic jitter comes from the two edges' different delays and from
-the divider's 1.5 ns settling, which carries each edge's dip into the next
-bits (sortail design notes, sections 31 and 39).
+The eye is open to within 2% of its full step at mid-bit. The falling
+edges used to cross the middle level 17 to 29 ps ahead of the rising
+ones. The offset input pair (section 1) now centres the crossing: on the
+transistors at tt the PRBS7 deterministic jitter is 4.0 ps, with the
+rising crossings 7.7 ps and the falling ones 4.4 ps after their bit
+boundaries on average (typ bench, extracted core). The rest comes from the
+divider's 1.5 ns settling, which carries each edge's dip into the next
+bits, and from the offset's spread over the corners (sortail design
+notes, sections 39 and 44).
 
 ![Model eye at tt](eye_tt.png)
 
