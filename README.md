@@ -46,15 +46,15 @@ gives every corner.
 | Same, 30 mismatch samples | ±8% | -4.11% | tt | sense | extracted |
 | Core supply current, less switch and sense | 18 mA at tt | 17.48 mA | tt | typ | extracted |
 | Tail margin above Vdsat, trimmed | 100 mV at ss_cold | 134.2 mV | ss_cold | trim | extracted |
-| Model rise against the transistors | 15% | MODEL_ERR | MODEL_ERR_AT | model | model |
+| Model rise against the transistors | 15% | 6.4% | ff_cold | model | model |
 | Mirror loop phase margin | 60 deg | 77.3 deg | ff_cold | loop | extracted |
 | Bits decided wrongly, PRBS7 | 0 at tt | 0 | tt | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | every corner | corner | extracted |
 | Test register: failed checks, unknown outputs after reset | 0 | 0, 0 | | logic | RTL |
 | Test register: route violations, worst setup and hold slack | 0, 0 ns | 0, 0.161 ns, 0.206 ns | slow, fast | flow | routed |
-| PRBS7 deterministic jitter (stretch) | 25 ps | MODEL_DJ | MODEL_DJ_AT | model | model |
+| PRBS7 deterministic jitter (stretch) | 25 ps | 9.5 ps | ss_cold | model | model |
 | Transistors' PRBS7 deterministic jitter (own row) | 10 ps at tt | 4.01 ps | tt | typ | extracted |
-| Model's own rise (own row) | 150 ps | MODEL_RISE | MODEL_RISE_AT | model | model |
+| Model's own rise (own row) | 150 ps | 84.6 ps | ss_hot | model | model |
 | Swing reference phase margin (own row) | 60 deg | 85.0 deg | ff_cold | swing | extracted |
 | Swing reference start-up (own row) | 5 us | 0.93 us | ss_cold | swing | extracted |
 | Current at the reset code, from the tester's point (own row) | ±2.5% | -1.49% | ff_cold | drift | extracted |
@@ -162,7 +162,6 @@ named.
 - The switch gates move in 166.7 ps up and 105.3 ps down at ss_hot against
   a 90 ps design budget, and the fall is 114.3 ps against 100 ps (corner
   bench, extracted core). The offset input pair slowed the gates' rise.
-- MODEL_DJ_OPEN
 - The typical supply current is 17.48 mA against a 16 mA design target
   and the 17.5 mA budget of this release (typ bench, extracted core).
 - The ATEST pfet is 361 to 510 ohm at the ss corners against a 250 ohm

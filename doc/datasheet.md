@@ -17,7 +17,11 @@ extracted capacitance, and the other blocks from their schematics with
 estimated wire loads. "Schematic" means that every block is simulated from
 its schematic. "Model" means the Python model of section 7, whose
 parameters come from transistor runs at the same corner. The runs are those
-of `signoff run signoff/sortail.toml` made by `.ci/run` for this release.
+of `signoff run signoff/sortail.toml` made by `.ci/run` on a clean clone
+for this release. The model bench's figures (section 7 and the model rows
+of section 4) come from a second such run, made after the model bench's
+time-out was raised; every other figure comes from the first, whose
+design was the same.
 
 ## 1. Design
 
@@ -154,8 +158,8 @@ specification's.
 | Bits decided wrongly, PRBS7 | 0 at tt | | 0 | | | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | 0 | 0 | | corner | extracted |
 | Deterministic jitter, PRBS7, transistors | 10 at tt (own row) | | 4.01 | | ps | typ | extracted |
-| Model rise against the transistors | 15 | MODEL_ERR_MIN | 3.2 | MODEL_ERR_MAX | % | model | model |
-| Deterministic jitter, PRBS7, model | stretch 25 | MODEL_DJ_MIN | 5.03 | MODEL_DJ_MAX | ps | model | model |
+| Model rise against the transistors | 15 | 0.6 | 3.2 | 6.4 | % | model | model |
+| Deterministic jitter, PRBS7, model | stretch 25 | 2.7 | 5.0 | 9.5 | ps | model | model |
 | Current at the reset code, from the tester's point | ±2.5 (budget) | -1.49 | -0.95 | +1.00 | % | drift | extracted |
 | Same, anode alone | ±1.5 (budget) | -1.17 | -0.95 | -0.77 | % | drift | extracted |
 | 50 mV supply step, at once | ±15 (budget) | +16.2 | +18.2 | +19.5 | % | supply | extracted |
@@ -251,8 +255,8 @@ core).
 The DAC subtracts code times 5.5 uA from IREF. The model bench measures the
 modulation current at code 0 and with each bit alone from transistor
 operating points, and the curve below is the model's sum of those bit
-weights. Each step is 1.04 to 1.54% of the current, the current spans 9.77
-to 10.08 mA at code 0 and 6.61 to 6.78 mA at code 31, and the curve is
+weights. Each step is 1.05 to 1.59% of the current, the current spans 9.95
+to 10.21 mA at code 0 and 6.69 to 6.81 mA at code 31, and the curve is
 monotonic at every corner (model bench, operating points with the
 extracted core).
 
@@ -337,21 +341,21 @@ transistor runs with the extracted core).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Gate rise, 10 to 90% (ps) | 107.9 | 112.2 | 125.9 | 96.2 | 97.7 |
-| Gate fall, 10 to 90% (ps) | 93.8 | 96.5 | 114.7 | 80.5 | 82.3 |
-| Gate swing (mV) | 230 | 254 | 267 | 198 | 198 |
-| Switch transconductance at the table's top (mS) | 59.3 | 56.7 | 51.8 | 71.5 | 72.6 |
-| Drain conductance at the table's top (mS) | 1.80 | 1.48 | 1.38 | 2.47 | 2.61 |
-| Drain charge capacitance (pF) | 0.294 | 0.291 | 0.286 | 0.302 | 0.304 |
-| Tail current on its line (mA) | 7.87 | 7.64 | 7.72 | 8.13 | 8.07 |
-| Tail conductance to node A, DC (mS) | 14.5 | 17.5 | 14.0 | 15.8 | 15.7 |
-| Tail transconductance from its gate (mS) | 110 | 113 | 94 | 126 | 125 |
-| Divider share at DC | 0.092 | 0.081 | 0.092 | 0.092 | 0.092 |
-| Divider share at the crossover | 0.374 | 0.420 | 0.412 | 0.346 | 0.346 |
-| Divider time constant (ns) | 1.55 | 1.62 | 1.82 | 1.35 | 1.35 |
-| Node A capacitance (pF) | 1.98 | 2.32 | 2.38 | 1.63 | 1.63 |
-| Cathode time constant (ps) | 19.0 | 19.3 | 19.4 | 18.5 | 18.6 |
-| Output current noise (uA rms) | 16.92 | 17.02 | 15.36 | 17.99 | 16.85 |
+| Gate rise, 10 to 90% (ps) | 122.4 | 130.8 | 144.0 | 109.0 | 110.3 |
+| Gate fall, 10 to 90% (ps) | 89.6 | 90.1 | 105.3 | 81.2 | 82.1 |
+| Gate swing (mV) | 244 | 236 | 240 | 243 | 243 |
+| Switch transconductance at the table's top (mS) | 71.1 | 71.3 | 70.0 | 70.6 | 72.4 |
+| Drain conductance at the table's top (mS) | 1.76 | 1.54 | 1.53 | 2.18 | 2.27 |
+| Drain charge capacitance (pF) | 0.305 | 0.304 | 0.297 | 0.314 | 0.317 |
+| Tail current on its line (mA) | 8.10 | 7.97 | 8.28 | 8.08 | 8.00 |
+| Tail conductance to node A, DC (mS) | 14.6 | 17.7 | 14.5 | 15.7 | 15.6 |
+| Tail transconductance from its gate (mS) | 114 | 122 | 100 | 129 | 128 |
+| Divider share at DC | 0.090 | 0.083 | 0.094 | 0.091 | 0.091 |
+| Divider share at the crossover | 0.372 | 0.407 | 0.407 | 0.346 | 0.346 |
+| Divider time constant (ns) | 1.58 | 1.62 | 1.82 | 1.35 | 1.35 |
+| Node A capacitance (pF) | 2.14 | 2.44 | 2.44 | 1.90 | 1.90 |
+| Cathode time constant (ps) | 19.3 | 19.6 | 19.6 | 19.1 | 19.2 |
+| Output current noise (uA rms) | 29.34 | 31.53 | 24.72 | 32.87 | 32.28 |
 
 ### 7.2 Model against the transistors
 
@@ -363,16 +367,17 @@ corner bench's by up to 0.4 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Rise, model (ps) | 68.1 | 68.5 | 79.8 | 62.9 | 64.4 |
-| Rise, transistors (ps) | 65.4 | 63.5 | 76.9 | 60.3 | 62.6 |
-| Rise error (%) | 4.0 | 7.9 | 3.8 | 4.4 | 2.9 |
-| Fall, model (ps) | 97.3 | 95.8 | 111.5 | 86.4 | 87.2 |
-| Fall, transistors (ps) | 98.9 | 98.4 | 114.1 | 87.6 | 87.8 |
-| Overshoot, model (%) | 4.52 | 6.54 | 4.83 | 4.04 | 4.82 |
-| Overshoot, transistors (%) | 4.05 | 4.67 | 4.02 | 3.00 | 3.36 |
+| Rise, model (ps) | 67.1 | 73.5 | 84.6 | 58.9 | 59.6 |
+| Rise, transistors (ps) | 65.0 | 69.6 | 84.1 | 55.3 | 56.8 |
+| Rise error (%) | 3.2 | 5.6 | 0.6 | 6.4 | 4.8 |
+| Fall, model (ps) | 96.5 | 94.3 | 110.0 | 89.5 | 90.9 |
+| Fall, transistors (ps) | 98.7 | 97.1 | 113.7 | 89.3 | 90.0 |
+| Overshoot, model (%) | 5.16 | 5.80 | 5.84 | 6.98 | 7.83 |
+| Overshoot, transistors (%) | 5.63 | 4.76 | 4.77 | 5.23 | 4.73 |
 
-The model's rise is 2.9 to 7.9% slow and its fall within 3% of the
-transistors', and its overshoot is 0.5 to 1.9 points higher. The drain's
+The model's rise is 0.6 to 6.4% slow and its fall within 3.3% of the
+transistors', and its overshoot is 0.5 points lower to 3.1 points higher
+(model bench of the second sign-off run). The drain's
 share of the gate charge and the divider's two shares, each measured at
 the corner, carry most of the edge shape that the DC tables miss (sortail
 design notes, sections 34 and 39).
@@ -389,12 +394,12 @@ figure of the table is the model's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Deterministic jitter, pk-pk (ps) | 22.3 | 27.0 | 28.2 | 17.0 | 20.5 |
-| Random jitter estimate, rms (ps) | 0.186 | 0.178 | 0.197 | 0.173 | 0.164 |
-| Total jitter at 1e-12 (ps) | 24.9 | 29.5 | 30.9 | 19.4 | 22.8 |
-| Eye width at 1e-12 (ps) | 375.1 | 370.5 | 369.1 | 380.6 | 377.2 |
-| Eye width over the records (ps) | 376.7 | 372.0 | 370.8 | 382.1 | 378.6 |
-| Eye height at the best phase (mA) | 7.995 | 8.015 | 7.918 | 8.117 | 7.877 |
+| Deterministic jitter, pk-pk (ps) | 5.0 | 9.5 | 8.2 | 3.3 | 2.7 |
+| Random jitter estimate, rms (ps) | 0.316 | 0.331 | 0.316 | 0.314 | 0.317 |
+| Total jitter at 1e-12 (ps) | 9.5 | 14.2 | 12.6 | 7.7 | 7.2 |
+| Eye width at 1e-12 (ps) | 390.5 | 385.8 | 387.4 | 392.3 | 392.8 |
+| Eye width over the records (ps) | 393.3 | 388.7 | 390.2 | 395.1 | 395.6 |
+| Eye height at the best phase (mA) | 8.142 | 8.051 | 8.072 | 8.231 | 8.001 |
 
 The eye is open to within 2% of its full step at mid-bit. The falling
 edges used to cross the middle level 17 to 29 ps ahead of the rising
@@ -519,7 +524,7 @@ The items below are listed in signoff/pending or are stretch targets.
 | Switched tail's gain on the slower edge at equal overshoot | 4.16% (tt), 5.22% (ss_hot) | 10% (design target) | constant bench, schematic core |
 | Switch-gate edges at ss_hot | 166.7 ps up, 105.3 ps down | 90 ps (design budget) | corner bench, extracted core |
 | Fall at ss_hot | 114.3 ps | 100 ps (design budget) | corner bench, extracted core |
-| PRBS7 deterministic jitter, model | MODEL_DJ_RANGE | 10 ps (design budget), 25 ps (stretch) | model bench, model |
+| PRBS7 deterministic jitter, model | 2.7 to 9.5 ps | 10 ps (design budget), 25 ps (stretch) | model bench, model |
 | Core supply current at tt | 17.48 mA | 16 mA (design target), 17.5 mA (budget of this release) | typ bench, extracted core |
 | ATEST mux on-resistance at the ss corners | 361 to 510 ohm | 250 ohm (design budget) | mux deck, schematic |
 | Switch gates' high levels apart at ff, 85 C | 2.15 and 2.19 mV | 1 mV (design budget) | sense bench at two crossings, extracted core |

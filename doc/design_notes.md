@@ -1170,3 +1170,9 @@ same 8 cores.
 
 **Fix.** The model bench's time-out is 45 minutes. The run's other figures
 did not depend on it, and the datasheet quotes them from that first run.
+
+With the offset pair, the swing reference and GP's wider sink in place,
+the model's PRBS7 deterministic jitter is 5.0 ps at tt, 9.5 ps at
+ss_cold, 8.2 ps at ss_hot, 3.3 ps at ff_cold and 2.7 ps at ff_low_anode,
+inside its 10 ps budget at every corner, and the transistors' is 4.0 ps
+at tt (model and typ benches of the sign-off runs, extracted core).
