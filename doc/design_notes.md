@@ -1103,6 +1103,16 @@ set the gates' high level (1.248 V at tt on the patched copy against
 +15.0 to +16.5% at the five corners against ±8% (sense bench, extracted
 core). The fault check ran five sense runs in 334 s.
 
+**Failed again.** In the second sign-off run of this work the fault
+check could not judge the row: at ss_cold and one other corner the
+patched copy's sense bench ended with the register out of test mode, so
+2 of 5 runs gave no value and the row was an error, not a catch. A sense
+crossing run had ended the same way (section 47). The sense bench reaches
+test mode through the d_cosim register, and the model bench holds TRIM and
+TEST by sources, so the fault is aimed at model_edge again, at the cost
+of the model bench's CPU time. The register's missed frame is not
+explained.
+
 ## 46. Nets of the margins work without wire loads (review finding K6)
 
 **Failed.** EP, EN, KS and the replica edge nodes in the level shifter, and
