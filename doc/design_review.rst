@@ -493,9 +493,11 @@ netlists.
        sign-off reruns the model bench at every corner (947 s of a
        49-minute CI run).
      - cost
-     - Aimed at sense_ratio, which the fault moves to +15 to +16.5%
-       (design notes, section 45).
-     - CI time; the fault stage of signoff/sortail.toml
+     - Not closed. Aimed at sense_ratio (+15 to +16.5%), the patched
+       copy's sense bench lost the register's test-mode frame at two
+       corners in a sign-off run, so the fault stays on model_edge
+       (design notes, section 45). Listed.
+     - the fault stage of signoff/sortail.toml; listed in signoff/pending
    * - K6
      - EP, EN, KS, the replica edge nodes, BUFG, OA, FA, FB and the PINREF
        chain carry no estimated wire load.
