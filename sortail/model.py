@@ -14,6 +14,7 @@ STEP_S    = 0.5e-12         # integration step
 Q_1E12    = 7.034           # Gaussian tail at a bit error ratio of 1e-12
 BISECTION = 60
 FAR_V     = 5.0           # reach of the switch tables' top line
+TOP_SPAN_V = 2e-3           # gate span of the top line's fit
 
 
 class ModelError(ValueError):
@@ -79,7 +80,7 @@ class Gate:
 
 @dataclass(frozen=True)
 class Switch:
-    """Drain current against gate-source voltage, from a DC sweep."""
+    """Drain current against gate-source voltage, from a quasi-static sweep."""
     vgs_v:     np.ndarray
     current_a: np.ndarray
 
@@ -91,8 +92,11 @@ class Switch:
         object.__setattr__(self, "current_a", current)
 
         # Above the table the transconductance at its top holds. A far point
-        # carries that line, so that one interpolation serves both parts.
-        slope = float((current[-1] - current[-2]) / (vgs[-1] - vgs[-2]))
+        # carries that line, so that one interpolation serves both parts. The
+        # gate barely moves at the top, microvolts a point, so the slope is
+        # fitted over the top TOP_SPAN_V rather than taken from two points.
+        top = max(2, int(np.count_nonzero(vgs >= vgs[-1] - TOP_SPAN_V)))
+        slope = max(0.0, float(np.polyfit(vgs[-top:], current[-top:], 1)[0]))
         object.__setattr__(self, "top_slope", slope)
         object.__setattr__(self, "_vgs", np.append(vgs, vgs[-1] + FAR_V))
         object.__setattr__(self, "_current", np.append(current, current[-1] + slope * FAR_V))

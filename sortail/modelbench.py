@@ -28,6 +28,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE        = 18            # reset code
 SWEEP_V     = 0.4           # differential input, each way
 SWEEP_STEP  = 0.005
+SWEEP_OVER  = 0.05          # ramp reach beyond the table, for the lag to fade at the ends
+RAMP_S      = 300e-9        # each way, slow against the gates' and node A's settling
+RAMP_STEP_S = 0.5e-9
 STEP_BITS   = [0] * 5 + [1] * 8 + [0] * 8
 RISE_BIT    = 5
 FALL_BIT    = 13
@@ -108,19 +111,47 @@ def transient_deck(header, netlist, stream, title):
 
 
 def sweep_deck(header, netlist, anode_shift=0.0):
-    return deck("sortail model: switch and tail against the input",
-                circuit(header, netlist, anode_shift=anode_shift) + held_data(), [
-        "save i(v.xlas.vlsense) v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) v(out) "
+    """The input ramped up and back down, a quasi-static sweep.
+
+    A DC sweep falls back to gmin stepping at every point on this circuit
+    and took 7 to 14 minutes a run, so the input is ramped slowly instead
+    and the two directions are averaged (ramp_table), which cancels their lag.
+    """
+    reach = SWEEP_V + SWEEP_OVER
+    ramp = f"pwl(0 {-reach:g} {RAMP_S:.6g} {reach:g} {2 * RAMP_S:.6g} {-reach:g})"
+    lines = circuit(header, netlist, anode_shift=anode_shift) + held_data()
+    lines[lines.index("VX     x 0  0")] = f"VX     x 0  {ramp}"
+    return deck("sortail model: switch and tail against the input", lines, [
+        "save v(x) i(v.xlas.vlsense) v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) v(out) "
         "@r.xdut.xroff.rsky130_fd_pr__res_generic_po[i]",
-        f"dc vx {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}",
+        f"tran 0.1n {2 * RAMP_S:.6g} 0 {RAMP_STEP_S:.6g}",
+        "let v_x = v(x)",
         "let i_laser = i(v.xlas.vlsense)",
         "let i_off = @r.xdut.xroff.rsky130_fd_pr__res_generic_po[i]",
         "let v_gp = v(xdut.gp)",
         "let v_gn = v(xdut.gn)",
         "let v_a = v(xdut.xcore.a)",
         "let v_out = v(out)",
-        "wrdata sweep.txt v_gp v_gn v_a v_out i_laser i_off",
+        "wrdata sweep.txt v_x v_gp v_gn v_a v_out i_laser i_off",
     ])
+
+
+def ramp_table(table, columns):
+    """Each column on the sweep's grid, the mean of the rising and falling ramps."""
+    x = table["v_x"]
+    turn = int(np.argmax(x))
+    if not (x[0] <= -SWEEP_V and x[turn] >= SWEEP_V and x[-1] <= -SWEEP_V):
+        raise BenchError("the input ramp does not span the sweep both ways")
+    rising, falling = slice(0, turn + 1), slice(turn, None)
+    if np.any(np.diff(x[rising]) < 0) or np.any(np.diff(x[falling]) > 0):
+        raise BenchError("the input ramp is not monotonic each way")
+    grid = np.linspace(-SWEEP_V, SWEEP_V, int(round(2 * SWEEP_V / SWEEP_STEP)) + 1)
+    result = {"v_x": grid}
+    for name in columns:
+        up = np.interp(grid, x[rising], table[name][rising])
+        down = np.interp(grid, x[falling][::-1], table[name][falling][::-1])
+        result[name] = (up + down) / 2
+    return result
 
 
 def small_signal_deck(header, netlist):
@@ -301,8 +332,8 @@ def fit(folder, header, netlist):
 
     # switches and tail
     columns = ("v_gp", "v_gn", "v_a", "v_out", "i_laser", "i_off")
-    sweep = read_table(folder / "sweep" / "sweep.txt", columns)
-    shifted = read_table(folder / "drain" / "sweep.txt", columns)
+    sweep = ramp_table(read_table(folder / "sweep" / "sweep.txt", ("v_x",) + columns), columns)
+    shifted = ramp_table(read_table(folder / "drain" / "sweep.txt", ("v_x",) + columns), columns)
     bias = laser_bias()
     laser_side = sweep["i_laser"] - bias
     switch_p = model.switch_table(sweep["v_gp"] - sweep["v_a"], laser_side)

@@ -33,7 +33,7 @@ FAST_EDGE_S   = 0.1e-9
 SETTLE_S      = 40e-9       # mirror loop and mux after the last frame
 WINDOW_S      = 10e-9       # ATEST current averaged over this
 DATA_GAP_S    = 40e-9       # last frame to the first data bit
-MAX_STEP_S    = 25e-12      # settled levels only, so no edge needs finer steps
+MAX_STEP_S    = 100e-12     # settled levels only, so no edge needs finer steps
 
 TAIL_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 TAIL_NODES = ("a", "tg", "vss")     # drain, gate, source of a main tail unit
