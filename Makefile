@@ -25,7 +25,7 @@ CROSSING_BENCHES := corner sense loop swing trim drift
 setup: $(SETUP)
 
 $(SETUP): requirements.txt
-	@for tool in ngspice iverilog signoff; do \
+	@for tool in ngspice iverilog verilator signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; \
 	done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -2,8 +2,8 @@
 * benches/driver.spice    driver, register, references and laser
 * ---------------------------------------------------------------------------
 
-* The d_cosim model card sortail_ctrl comes from the including deck, because
-* the path of the compiled RTL depends on where the deck runs.
+* The including deck places the register's library in its run folder (see
+* benches/register.spice).
 
 * supplies and references
 VDD    vdd   0  {vdd}

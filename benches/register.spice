@@ -3,26 +3,25 @@
 * Test register RTL in d_cosim, driving kit buffers
 * ----------------------------------------------------------------------------
 
-* The including deck supplies the d_cosim model card, because the path of the
-* compiled RTL needs $ROOT and include files are not substituted. It also sets
-* the parameter vdd and loads the kit models and the kit's standard cells
-* (signoff supplies both to a plain deck).
+* The register runs in Verilator, from build/rtl/sortail_ctrl_cosim.so (make
+* rtl). ngspice can lowercase the path in a d_cosim model card, so the card
+* below names the library in the run folder, and the including deck links or
+* copies it there before its first analysis. The deck also sets the parameter
+* vdd and loads the kit models and the kit's standard cells (signoff supplies
+* both to a plain deck).
 *
-*   .model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-*   + sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
-*
-* RST_N must start high and fall after time zero. Icarus starts the RTL with
-* every input already at its time-zero level, so a reset that is low from the
-* start gives the reset flops no falling edge. TRIM and TEST then stay unknown
-* in the RTL and read low at the buffers.
+* RST_N must start high and fall after time zero. Verilator starts every flop
+* at zero, and a RST_N that is low from the start gives the reset flops no
+* falling edge. The register's state is defined only once RST_N has fallen.
+
+.model sortail_ctrl d_cosim simulation="./sortail_ctrl_cosim.so" delay=100p
 
 .subckt sortail_register rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd vss
 
 * ---------------------------------------------------------------- inputs
 
-* in_low equals in_high, so the bridge never reports an unknown level. An x on
-* SCK would clock the RTL twice, because 0 to x and x to 1 are both rising
-* edges in Verilog.
+* in_low equals in_high, so the bridge never reports an unknown level. The
+* Verilator shim would drop an unknown input and keep the line's last level.
 .model sortail_register_in adc_bridge
 + in_low     = {vdd/2}
 + in_high    = {vdd/2}
@@ -34,6 +33,8 @@ ainputs [%vd(rst_n vss) %vd(csb vss) %vd(sck vss) %vd(sdi vss)]
 
 * ---------------------------------------------------------------- register
 
+* Port 0 of each vector is the wrapper's most significant bit, so the order
+* below is {RST_N, CSB, SCK, SDI} in and {TRIM[4:0], TEST, SDO} out.
 acontrol [rst_n_d csb_d sck_d sdi_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d test_d sdo_d] sortail_ctrl
 

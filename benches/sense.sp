@@ -9,9 +9,6 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
-* signoff substitutes $ROOT here, in the deck, and not in included files
-.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
 .include benches/driver.spice
 .include benches/patterns/sense32.spice
 .include benches/patterns/sense_frames.spice
@@ -20,6 +17,9 @@
 VATEST atest 0  {vlaser-1.5}
 
 .control
+* register library into the run folder, see benches/register.spice
+* signoff substitutes $ROOT here, in the deck, and not in included files
+shell ln -sf "$ROOT/build/rtl/sortail_ctrl_cosim.so" sortail_ctrl_cosim.so
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

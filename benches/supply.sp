@@ -9,9 +9,6 @@
 .include spice/sortail.spice
 .include benches/laser.spice
 .include benches/register.spice
-* signoff substitutes $ROOT here, in the deck, and not in included files
-.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/sortail_ctrl.vvp"]
 .include benches/register_idle.spice
 
 * ---------------------------------------------------------------- timing
@@ -46,6 +43,9 @@ XDUT   vdd 0 dinp dinn iref ibias out atest trim0 trim1 trim2 trim3 trim4 test s
 XLAS   out anode 0 laser_load
 
 .control
+* register library into the run folder, see benches/register.spice
+* signoff substitutes $ROOT here, in the deck, and not in included files
+shell ln -sf "$ROOT/build/rtl/sortail_ctrl_cosim.so" sortail_ctrl_cosim.so
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,7 @@ from pathlib import Path
 from .kit import STANDARD_CELLS, kit_file
 
 ROOT      = Path(__file__).resolve().parent.parent
-VVP       = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
+COSIM     = ROOT / "build" / "rtl" / "sortail_ctrl_cosim.so"
 LINES     = ("test", "trim4", "trim3", "trim2", "trim1", "trim0")
 MARK      = "bench"
 READBACK  = 0.1e-9          # s before the end of a run
@@ -41,8 +41,6 @@ def circuit_lines(title, header, netlist, top, conditions=None):
         f".include {top}",
         f".include {ROOT / 'benches' / 'laser.spice'}",
         f".include {ROOT / 'benches' / 'register.spice'}",
-        ".model sortail_ctrl d_cosim simulation=\"ivlng\" delay=100p",
-        f"+ sim_args=[\"{VVP.name}\"]",
         f".include {ROOT / 'benches' / 'driver.spice'}",
     ]
     return lines
@@ -112,9 +110,9 @@ def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
-    if VVP.is_file():
-        (folder / VVP.name).write_bytes(VVP.read_bytes())
+    # ngspice can lowercase the d_cosim path, so the library is copied beside the deck
+    if COSIM.is_file():
+        (folder / COSIM.name).write_bytes(COSIM.read_bytes())
     (folder / f"{name}.sp").write_text(deck)
     try:
         log = run_logged(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", BenchError)
@@ -146,8 +144,8 @@ def command_main(tool, procedure, errors, needs_rtl=True):
     if missing:
         print(f"{tool}: {', '.join(missing)} not set", file=sys.stderr)
         return 2
-    if needs_rtl and not VVP.is_file():
-        print(f"{tool}: {VVP} is missing, run make rtl", file=sys.stderr)
+    if needs_rtl and not COSIM.is_file():
+        print(f"{tool}: {COSIM} is missing, run make rtl", file=sys.stderr)
         return 2
     return report(tool, lambda: procedure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                           Path(os.environ["SIGNOFF_DIR"])), errors)

@@ -92,8 +92,9 @@ class _Timeline:
     after the last falling edge. Every item follows one idle period.
 
     RST_N is high at time zero, even before a first Reset. The RTL runs in
-    Icarus under d_cosim, where a reset flop sees only a falling edge, and a
-    level that is already low at time zero gives none.
+    Verilator under d_cosim, where every flop starts at zero and a reset flop
+    sees only a falling edge, and a level that is already low at time zero
+    gives none.
     """
 
     def __init__(self, period, edge):

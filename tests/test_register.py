@@ -23,6 +23,7 @@ SETTLE    = 15e-9
 TIMEOUT_S = 600
 OUTPUTS   = ("trim4", "trim3", "trim2", "trim1", "trim0", "test", "sdo")
 RUN_DIR   = "build/signoff/sortail.sim.register/tt"
+COSIM     = ROOT / "build" / "rtl" / "sortail_ctrl_cosim.so"
 
 # The 15-bit and 17-bit frames leave a good key in the shift register, so
 # only the length check can reject them.
@@ -43,8 +44,6 @@ DECK = """\
 .include {cells}
 .param vdd={vdd}
 .include benches/register.spice
-.model sortail_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["sortail_ctrl.vvp"]
 
 vvdd vdd 0 {{vdd}}
 xregister rst_n csb sck sdi trim4 trim3 trim2 trim1 trim0 test sdo vdd 0 sortail_register
@@ -80,11 +79,11 @@ def tool(name):
 
 def build_rtl():
     tool("iverilog")
+    tool("verilator")
     result = subprocess.run([tool("make"), "-C", str(ROOT), "-f", "mk/rtl.mk", "rtl"],
                             capture_output=True, text=True, timeout=TIMEOUT_S)
     assert result.returncode == 0, result.stdout + result.stderr
-    vvp = ROOT / "build" / "rtl" / "sortail_ctrl.vvp"
-    assert vvp.is_file(), f"{vvp} was not built"
+    assert COSIM.is_file(), f"{COSIM} was not built"
 
 
 def read_table(path):
@@ -121,8 +120,8 @@ def waves(tmp_path_factory):
     )
     (run / "register.sp").write_text(deck)
 
-    # ngspice lowercases the d_cosim path, so the RTL is copied beside the deck
-    (run / "sortail_ctrl.vvp").write_bytes((ROOT / "build" / "rtl" / "sortail_ctrl.vvp").read_bytes())
+    # ngspice can lowercase the d_cosim path, so the library is copied beside the deck
+    (run / COSIM.name).write_bytes(COSIM.read_bytes())
     (run / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     result = subprocess.run([ngspice, "-b", "register.sp"], cwd=run,

@@ -81,17 +81,18 @@ make typ
 make test
 ```
 
-Both install the Python packages of requirements.txt, compile the test
-register for ngspice's d_cosim and draw the core first. `make test` runs the
-pytest tests, then `signoff run` on each configuration in signoff/, then
-doc/plots.py, which makes the datasheet's plots again under build/plots/
-from that run. `.ci/run` checks the machine's tools and runs `make test`.
+Both install the Python packages of requirements.txt, build the test
+register for ngspice's d_cosim in Verilator and draw the core first.
+`make test` runs the pytest tests, then `signoff run` on each configuration
+in signoff/, then doc/plots.py, which makes the datasheet's plots again
+under build/plots/ from that run. `.ci/run` checks the machine's tools and
+runs `make test`.
 
 The project needs the sign-off command `signoff`, which is installed on the
-machine image with ngspice 45, Icarus Verilog, OpenROAD with its flow scripts
-($FLOW_HOME), Yosys, Magic, Netgen, KLayout and the SKY130 kit under
-$PDK_ROOT, and `$PYTHON_EXE`, a Python with the klayout module, for the
-layout. Only a last line of SIGNOFF PASS is signed off.
+machine image with ngspice 45, Icarus Verilog, Verilator, OpenROAD with its
+flow scripts ($FLOW_HOME), Yosys, Magic, Netgen, KLayout and the SKY130 kit
+under $PDK_ROOT, and `$PYTHON_EXE`, a Python with the klayout module, for
+the layout. Only a last line of SIGNOFF PASS is signed off.
 
 The targets below run one bench at one corner (CORNER=tt unless given).
 

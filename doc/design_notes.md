@@ -1186,3 +1186,52 @@ the model's PRBS7 deterministic jitter is 5.0 ps at tt, 9.5 ps at
 ss_cold, 8.2 ps at ss_hot, 3.3 ps at ff_cold and 2.7 ps at ff_low_anode,
 inside its 10 ps budget at every corner, and the transistors' is 4.0 ps
 at tt (model and typ benches of the sign-off runs, extracted core).
+
+## 49. The register missed its test-mode frame under load
+
+**Failed.** Four sense runs on a loaded machine ended with the register out
+of test mode, two in the crossing runs (section 47) and two in the fault
+check (section 45). TEST never rose. The same decks, run again unchanged,
+took the frame (TEST rose at 82.6 ns).
+
+**Cause.** Not shown. The register ran in Icarus through ngspice's ivlng
+shim, which runs VVP in a second thread and hands control between it and
+ngspice with pthread mutexes and condition variables. An ngspice process
+of the sense bench runs two threads with Icarus and one with Verilator, so
+that handoff is the only part of a run that thread scheduling can reach,
+and it is the suspect. The failure was not reproduced. Eight copies of the
+sense deck at tt, run at once with four busy loops on two cores, all took
+the frame with Icarus as well as with Verilator.
+
+**Fix.** Every d_cosim use of the register runs in Verilator, whose shim
+evaluates the model in ngspice's own thread when an input changes. `make
+rtl` builds build/rtl/sortail_ctrl_cosim.so with ngspice's vlnggen from
+the RTL and a wrapper, rtl/sortail_ctrl_cosim.v, that packs the lines into
+one input and one output vector, because vlnggen orders the ports by its
+own rule. Icarus still runs the logic bench.
+
+ngspice lowercased a whole d_cosim model card that held a vector parameter
+such as sim_args, and kept the capitals of a card without one (scratch
+decks). signoff links into the run folder only the sim_args of an ivlng
+card. The card therefore names ./sortail_ctrl_cosim.so, each deck links the
+library into its run folder from its .control section, and the command
+benches copy it there. A copy of the project under a folder with capitals
+ran the sense bench with the register in test mode.
+
+Verilator starts every flop at zero. At its first evaluation CSB, high from
+time zero, counts as a rising edge and toggles frame_tag, and a RST_N that
+is low from time zero gives no falling edge. The first RST_N fall, which
+every bench sends, resets every flop, so the register behaves as before
+from then on. Note that the shim deletes its VerilatedContext when its
+set-up returns while the model keeps a reference to it. This register's
+generated code reads the context only in debug builds.
+
+The two co-simulations are compared below at tt (extracted core).
+
+| Run | Icarus | Verilator |
+|---|---|---|
+| Sense bench, TEST rise, ratio error, untrimmed current | 82.57 ns, +0.756%, 8.188 mA | the same, waveform identical |
+| Corner bench, rise / fall, overshoot | 65.4 / 98.9 ps, 5.99% | the same, waveform identical |
+| Trim bench, code, trimmed current | 19, 8.073 mA | 19, 8.073 mA |
+| Sense deck, 8 at once beside 4 busy loops on 2 cores | 8 took the frame, identical | 8 took the frame, identical |
+| Sense deck run time, both co-simulations side by side | 80 s | 74 s |
