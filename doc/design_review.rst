@@ -493,11 +493,11 @@ netlists.
        sign-off reruns the model bench at every corner (947 s of a
        49-minute CI run).
      - cost
-     - Not closed. Aimed at sense_ratio (+15 to +16.5%), the patched
-       copy's sense bench lost the register's test-mode frame at two
-       corners in a sign-off run, so the fault stays on model_edge
-       (design notes, section 45). Listed.
-     - the fault stage of signoff/sortail.toml; listed in signoff/pending
+     - Aimed at sense_ratio. The patched copy's sense bench once lost the
+       register's test-mode frame at two corners, so the register now runs
+       in Verilator in every bench (design notes, sections 45 and 49). The
+       fault gives +16.6 to +17.2% at the five corners against ±8%.
+     - the fault stage of signoff/sortail.toml
    * - K6
      - EP, EN, KS, the replica edge nodes, BUFG, OA, FA, FB and the PINREF
        chain carry no estimated wire load.

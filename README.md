@@ -143,7 +143,7 @@ Four faults are planted, each a patch that the run applies to a copy.
 | Fault | Patch | Caught by |
 |---|---|---|
 | predriver_load_length | predriver loads at 80 ohm instead of 40 ohm | overshoot row |
-| follower_sink_width | follower sinks and the steered sinks' tail five times too narrow | model_edge, through the model's fitted gate edges |
+| follower_sink_width | follower sinks and the steered sinks' tail five times too narrow | sense_ratio, through the gates' high level that VH no longer copies |
 | count_saturation | the register's bit count stops at 16 | logic_bench |
 | replica_source_via | replica sources without vias in the drawing script | LVS (signoff/core.toml) |
 

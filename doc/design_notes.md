@@ -1113,6 +1113,13 @@ TEST by sources, so the fault is aimed at model_edge again, at the cost
 of the model bench's CPU time. The register's missed frame is not
 explained.
 
+**Fix, second.** With the register in Verilator (section 49), the fault is
+aimed at sense_ratio again. In the fault stage of
+`signoff run signoff/sortail.toml --only faults` the patched copy's sense
+bench took the test-mode frame at all five corners and gave a ratio error
+of +16.6 to +17.2% against ±8%. That run was stopped before its verdict,
+because it went on to rerun the clean trim bench's 65 runs one at a time.
+
 ## 46. Nets of the margins work without wire loads (review finding K6)
 
 **Failed.** EP, EN, KS and the replica edge nodes in the level shifter, and
@@ -1235,3 +1242,51 @@ The two co-simulations are compared below at tt (extracted core).
 | Trim bench, code, trimmed current | 19, 8.073 mA | 19, 8.073 mA |
 | Sense deck, 8 at once beside 4 busy loops on 2 cores | 8 took the frame, identical | 8 took the frame, identical |
 | Sense deck run time, both co-simulations side by side | 80 s | 74 s |
+
+## 50. The whole sign-off took an hour
+
+**Failed.** Two whole `.ci/run`s of this work took 61 minutes on 8 cores,
+and a third, on another machine of the project's kind, 88 minutes, against
+the 45 minutes set for a sign-off. In the first, the runs of each bench
+added up to 231 minutes for the 65 trim runs, 61 for the five model runs,
+46 for the 35 sense runs and 16 for the five drift runs, of about 400 in
+all.
+
+**Cause.** Three benches spent their time where no figure needed it.
+
+- The model bench's two input sweeps took 7 to 14 minutes each. On this
+  circuit a DC sweep's point does not converge from the point before it,
+  so each of the 161 points fell back to gmin stepping (2 to 5 s a point).
+  A sweep of a source connected to nothing does the same. Run alone with
+  its ports held, the mirror block shows it, and it converges once the
+  bias cascode XBSC no longer takes its gate from the pin reference's
+  divider (ZG), or with XBSC at L = 0.6 um. The whole driver still falls
+  back with that link broken, so the cause was not pinned down further
+  and the circuit is unchanged.
+- The trim and drift benches' pattern runs (110 ns each) held a 25 ps
+  step ceiling through the frames and the 40 ns gap, where nothing moves.
+- The sense bench held the same 25 ps ceiling over its 148 ns.
+
+**Fix.**
+
+- The model's sweeps ramp the input from -0.45 to +0.45 V and back, 300 ns
+  each way, and the two directions are averaged on the 5 mV grid, which
+  cancels their lag. Against the DC sweep at tt the laser current differs
+  by at most 2.1 uA and the drain-conductance difference between the two
+  anode levels by 74 nA. Each sweep takes about 20 s.
+- The switch table's top slope was taken from its last two points, which
+  lie microvolts apart at the top, so a microvolt of error moved it by
+  half. It is now fitted over the table's top 2 mV of gate voltage: 58.5
+  mS from the DC sweep and 57.9 mS from the ramp, against 71.1 mS from the
+  DC sweep's last two points. The model bench at tt then ran in 65 s
+  (947 s in the sign-off), with rise error 3.6% (3.2% before) and
+  overshoot 4.93% (5.16% before) against the transistors' 5.63%.
+- The trim and drift pattern runs use a 100 ps step ceiling. At tt the
+  trimmed current came out the same, 8.0626 mA, with 25 and 100 ps, and
+  the runs took 3677 points instead of 6280.
+- One repeat of the 32-bit pattern in place of two was tried as well and
+  dropped: the current came out 0.13% lower, because the first run of
+  five ones after the 40 ns idle sits 20 uA below the later ones (10.115
+  against 10.132 mA).
+- The sense bench uses a 100 ps step ceiling. At tt every figure matched
+  the 25 ps run to five digits, in 42 s.
