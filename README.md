@@ -27,8 +27,7 @@ the ATEST pin.
 The table below gives every row of the specification and the project's
 own rows, each at its worst corner, from the sign-off run that `.ci/run`
 makes (`signoff run signoff/sortail.toml`) on a clean clone of this
-release; the model bench's rows come from the second such run, after its
-time-out was raised (datasheet, section 7). "Extracted" means that the
+release, 34 minutes on 8 cores. "Extracted" means that the
 core is simulated from its drawn layout with its extracted capacitance
 and the other blocks from their schematics. Only a last line of SIGNOFF
 PASS from `signoff` is signed off. The sortail datasheet (doc/datasheet.md)
@@ -46,7 +45,7 @@ gives every corner.
 | Same, 30 mismatch samples | ±8% | -4.11% | tt | sense | extracted |
 | Core supply current, less switch and sense | 18 mA at tt | 17.48 mA | tt | typ | extracted |
 | Tail margin above Vdsat, trimmed | 100 mV at ss_cold | 134.2 mV | ss_cold | trim | extracted |
-| Model rise against the transistors | 15% | 6.4% | ff_cold | model | model |
+| Model rise against the transistors | 15% | 6.8% | ff_cold | model | model |
 | Mirror loop phase margin | 60 deg | 77.3 deg | ff_cold | loop | extracted |
 | Bits decided wrongly, PRBS7 | 0 at tt | 0 | tt | typ | extracted |
 | Bits decided wrongly, 32-bit pattern | 0 | 0 | every corner | corner | extracted |
@@ -54,7 +53,7 @@ gives every corner.
 | Test register: route violations, worst setup and hold slack | 0, 0 ns | 0, 0.161 ns, 0.206 ns | slow, fast | flow | routed |
 | PRBS7 deterministic jitter (stretch) | 25 ps | 9.5 ps | ss_cold | model | model |
 | Transistors' PRBS7 deterministic jitter (own row) | 10 ps at tt | 4.01 ps | tt | typ | extracted |
-| Model's own rise (own row) | 150 ps | 84.6 ps | ss_hot | model | model |
+| Model's own rise (own row) | 150 ps | 84.7 ps | ss_hot | model | model |
 | Swing reference phase margin (own row) | 60 deg | 85.0 deg | ff_cold | swing | extracted |
 | Swing reference start-up (own row) | 5 us | 0.93 us | ss_cold | swing | extracted |
 | Current at the reset code, from the tester's point (own row) | ±2.5% | -1.49% | ff_cold | drift | extracted |
@@ -176,5 +175,3 @@ named.
   overdrives the laser, and with VDD up and IBIAS absent the laser-side
   switch sinks about 30 mA (design review rows K2, K3 and M4, schematic
   operating points), so IBIAS must be present whenever VDD is.
-- A whole sign-off ran in 61 minutes on 8 cores, over the 45-minute
-  budget: the two 30-sample rows of the trim bench take about half of it.

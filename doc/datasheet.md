@@ -18,10 +18,7 @@ estimated wire loads. "Schematic" means that every block is simulated from
 its schematic. "Model" means the Python model of section 7, whose
 parameters come from transistor runs at the same corner. The runs are those
 of `signoff run signoff/sortail.toml` made by `.ci/run` on a clean clone
-for this release. The model bench's figures (section 7 and the model rows
-of section 4) come from a second such run, made after the model bench's
-time-out was raised; every other figure comes from the first, whose
-design was the same.
+for this release, which took 34 minutes on 8 cores.
 
 ## 1. Design
 
@@ -322,10 +319,10 @@ same corner, through the same kit models and netlists as every other bench.
 | Part | Equation | Parameters and their run |
 |---|---|---|
 | Gate drive | v_G(t) = V_L + (V_H - V_L) (b_0 + sum of ± h(t - t_k)) | each gate's response h to one rising and one falling input edge, from a step run of the whole driver |
-| Switches | i_P = f_P(v_GS) + g_D(v_GS) R (f_P + I_B - i_L), i_N = f_N(v_GN - v_A) | each switch's current against its gate-source voltage, from a DC sweep of the input; the laser-side drain conductance g_D from a second sweep with the anode 0.1 V higher |
+| Switches | i_P = f_P(v_GS) + g_D(v_GS) R (f_P + I_B - i_L), i_N = f_N(v_GN - v_A) | each switch's current against its gate-source voltage, from a quasi-static sweep of the input (ramped over ±0.45 V, 300 ns each way, the two directions averaged); the laser-side drain conductance g_D from a second sweep with the anode 0.1 V higher; above the table, the slope fitted over its top 2 mV |
 | Drain charge | i_D = i_P - C_D dv_GS/dt | C_D from the laser-side drain's transadmittance at the crossing, node A and the cathode held |
 | Node A | C_A dv_A/dt = i_P + i_N - I_T | C_A from node A's AC admittance at 5 to 20 GHz |
-| Tail | I_T = I_T0 + g_m Δv_TG + (g_T - g_m k_DC) Δv_A, Δv_TG = k_AC Δv_A + (k_DC - k_AC) LP(Δv_A) | tail line g_T from the DC sweep; k_DC, k_AC and the pole of LP fitted to TG over A from the AC run; g_m from an operating point with 10 uA forced into TG |
+| Tail | I_T = I_T0 + g_m Δv_TG + (g_T - g_m k_DC) Δv_A, Δv_TG = k_AC Δv_A + (k_DC - k_AC) LP(Δv_A) | tail line g_T from the same sweep; k_DC, k_AC and the pole of LP fitted to TG over A from the AC run; g_m from an operating point with 10 uA forced into TG |
 | Laser | tau_L di_L/dt = i_D + I_B - i_L | tau_L from a one-pole fit of the cathode's AC response (laser, pad and drains) |
 | DAC | I_mod(code) = I_mod(0) - sum of set bits' weights | operating points at code 0 and each bit alone |
 
@@ -367,17 +364,17 @@ corner bench's by up to 0.4 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Rise, model (ps) | 67.1 | 73.5 | 84.6 | 58.9 | 59.6 |
+| Rise, model (ps) | 67.3 | 73.6 | 84.7 | 59.1 | 59.7 |
 | Rise, transistors (ps) | 65.0 | 69.6 | 84.1 | 55.3 | 56.8 |
-| Rise error (%) | 3.2 | 5.6 | 0.6 | 6.4 | 4.8 |
-| Fall, model (ps) | 96.5 | 94.3 | 110.0 | 89.5 | 90.9 |
+| Rise error (%) | 3.6 | 5.7 | 0.6 | 6.8 | 5.1 |
+| Fall, model (ps) | 96.4 | 94.2 | 109.9 | 89.4 | 90.8 |
 | Fall, transistors (ps) | 98.7 | 97.1 | 113.7 | 89.3 | 90.0 |
-| Overshoot, model (%) | 5.16 | 5.80 | 5.84 | 6.98 | 7.83 |
+| Overshoot, model (%) | 4.93 | 5.25 | 5.24 | 6.98 | 7.82 |
 | Overshoot, transistors (%) | 5.63 | 4.76 | 4.77 | 5.23 | 4.73 |
 
-The model's rise is 0.6 to 6.4% slow and its fall within 3.3% of the
-transistors', and its overshoot is 0.5 points lower to 3.1 points higher
-(model bench of the second sign-off run). The drain's
+The model's rise is 0.6 to 6.8% slow and its fall within 3.4% of the
+transistors', and its overshoot is 0.7 points lower to 3.1 points higher
+(model bench of the sign-off run). The drain's
 share of the gate charge and the divider's two shares, each measured at
 the corner, carry most of the edge shape that the DC tables miss (sortail
 design notes, sections 34 and 39).
@@ -394,12 +391,12 @@ figure of the table is the model's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_low_anode |
 |---|---|---|---|---|---|
-| Deterministic jitter, pk-pk (ps) | 5.0 | 9.5 | 8.2 | 3.3 | 2.7 |
-| Random jitter estimate, rms (ps) | 0.316 | 0.331 | 0.316 | 0.314 | 0.317 |
-| Total jitter at 1e-12 (ps) | 9.5 | 14.2 | 12.6 | 7.7 | 7.2 |
-| Eye width at 1e-12 (ps) | 390.5 | 385.8 | 387.4 | 392.3 | 392.8 |
-| Eye width over the records (ps) | 393.3 | 388.7 | 390.2 | 395.1 | 395.6 |
-| Eye height at the best phase (mA) | 8.142 | 8.051 | 8.072 | 8.231 | 8.001 |
+| Deterministic jitter, pk-pk (ps) | 5.0 | 9.5 | 8.1 | 3.3 | 2.7 |
+| Random jitter estimate, rms (ps) | 0.315 | 0.330 | 0.315 | 0.314 | 0.317 |
+| Total jitter at 1e-12 (ps) | 9.4 | 14.2 | 12.6 | 7.7 | 7.1 |
+| Eye width at 1e-12 (ps) | 390.6 | 385.8 | 387.4 | 392.3 | 392.9 |
+| Eye width over the records (ps) | 393.3 | 388.7 | 390.2 | 395.0 | 395.6 |
+| Eye height at the best phase (mA) | 8.144 | 8.053 | 8.077 | 8.232 | 8.003 |
 
 The eye is open to within 2% of its full step at mid-bit. The falling
 edges used to cross the middle level 17 to 29 ps ahead of the rising
@@ -531,7 +528,6 @@ The items below are listed in signoff/pending or are stretch targets.
 | Swing reference's resistor area | about 8,900 um2 | none yet | netlist |
 | Laser-side current with IBIAS absent | about 30 mA at tt | none | DC operating point, schematic, design review |
 | Laser current at power-up with every bias at once | about three times its settled value (margins release) | none yet | runs of the design review |
-| Time of a whole sign-off on 8 cores | 61 minutes | 45 minutes (budget) | `.ci/run` on a clean clone |
 
 The lowest trimmed sample at ff, 85 C, 1.71 V meets the specification by
 0.4% (section 4). The predriver, level shifter, mirror and mux are still

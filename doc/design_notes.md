@@ -1290,3 +1290,10 @@ all.
   against 10.132 mA).
 - The sense bench uses a 100 ps step ceiling. At tt every figure matched
   the 25 ps run to five digits, in 42 s.
+
+The `.ci/run` on a clean clone of this work with these changes and the
+register in Verilator (section 49) took 34 minutes on 8 cores. Its runs
+added up to 158 minutes for trim, 25 for sense, 12 for model and 7 for
+drift, of 231 in all, and every figure other than the model's matched the
+earlier runs to four digits. Each trim run now spends about 60% of its
+time in the five search runs, whose transients follow the frames' edges.
