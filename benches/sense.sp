@@ -26,7 +26,7 @@ set wr_vecnames
 set numdgt=12
 save v(xdut.gp) v(xdut.gn) v(xdut.xcore.a) v(xdut.xcore.tg) v(xdut.vgt) v(iref) v(vdd) v(test)
 + i(vatest) i(v.xlas.vlsense) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* Settled levels only, so the step may grow to 25 ps.
+* Settled levels only, so the step may grow to 100 ps.
 tran 2p 148n 0 100p
 
 * headroom chain in the first five-bit run of ones of the judged pass, which
