@@ -28,7 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE        = 18            # reset code
 SWEEP_V     = 0.4           # differential input, each way
 SWEEP_STEP  = 0.005
-SWEEP_OVER  = 0.05          # ramp reach beyond the table, for the lag to fade at the ends
+SWEEP_OVER  = 0.05          # ramp reach beyond the table, for the lag to fade at the ends;
+                            # DINP then peaks 25 mV above VDD, on the input pair's gates only
 RAMP_S      = 300e-9        # each way, slow against the gates' and node A's settling
 RAMP_STEP_S = 0.5e-9
 STEP_BITS   = [0] * 5 + [1] * 8 + [0] * 8

@@ -1262,7 +1262,8 @@ all.
   bias cascode XBSC no longer takes its gate from the pin reference's
   divider (ZG), or with XBSC at L = 0.6 um. The whole driver still falls
   back with that link broken, so the cause was not pinned down further
-  and the circuit is unchanged.
+  and the circuit is unchanged. (Scratch decks made from the model bench's
+  sweep deck of the first sign-off run at tt, extracted core.)
 - The trim and drift benches' pattern runs (110 ns each) held a 25 ps
   step ceiling through the frames and the 40 ns gap, where nothing moves.
 - The sense bench held the same 25 ps ceiling over its 148 ns.
@@ -1271,25 +1272,32 @@ all.
 
 - The model's sweeps ramp the input from -0.45 to +0.45 V and back, 300 ns
   each way, and the two directions are averaged on the 5 mV grid, which
-  cancels their lag. Against the DC sweep at tt the laser current differs
-  by at most 2.1 uA and the drain-conductance difference between the two
-  anode levels by 74 nA. Each sweep takes about 20 s.
+  cancels their lag. The input's positive side then peaks 25 mV above
+  VDD, on the input pair's gates only. Against the first sign-off run's DC
+  sweeps at tt (extracted core, ramp decks run by hand) the laser current
+  differs by at most 2.1 uA and the drain-conductance difference between
+  the two anode levels by 74 nA. Each sweep takes about 20 s. The lag was
+  measured at tt only, and the other corners' model figures moved by no
+  more than tt's did (datasheet, section 7).
 - The switch table's top slope was taken from its last two points, which
   lie microvolts apart at the top, so a microvolt of error moved it by
   half. It is now fitted over the table's top 2 mV of gate voltage: 58.5
   mS from the DC sweep and 57.9 mS from the ramp, against 71.1 mS from the
-  DC sweep's last two points. The model bench at tt then ran in 65 s
+  DC sweep's last two points (the same tables). The model bench at tt,
+  run alone with `signoff sim` on the extracted core, then took 65 s
   (947 s in the sign-off), with rise error 3.6% (3.2% before) and
   overshoot 4.93% (5.16% before) against the transistors' 5.63%.
-- The trim and drift pattern runs use a 100 ps step ceiling. At tt the
-  trimmed current came out the same, 8.0626 mA, with 25 and 100 ps, and
-  the runs took 3677 points instead of 6280.
+- The trim and drift pattern runs use a 100 ps step ceiling. With one
+  pattern repeat the trimmed current at tt came out 8.0626 mA at both 25
+  and 100 ps. With the two repeats kept and 100 ps it is 8.0734 mA, as
+  before, and the normal-mode run takes 3677 points instead of 6280 (trim
+  bench at tt, extracted core).
 - One repeat of the 32-bit pattern in place of two was tried as well and
   dropped: the current came out 0.13% lower, because the first run of
   five ones after the 40 ns idle sits 20 uA below the later ones (10.115
-  against 10.132 mA).
+  against 10.132 mA, normal-mode waveform of the same trim run).
 - The sense bench uses a 100 ps step ceiling. At tt every figure matched
-  the 25 ps run to five digits, in 42 s.
+  the second sign-off run's to five digits, in 42 s (extracted core).
 
 The `.ci/run` on a clean clone of this work with these changes and the
 register in Verilator (section 49) took 34 minutes on 8 cores. Its runs
