@@ -1277,8 +1277,10 @@ all.
   sweeps at tt (extracted core, ramp decks run by hand) the laser current
   differs by at most 2.1 uA and the drain-conductance difference between
   the two anode levels by 74 nA. Each sweep takes about 20 s. The lag was
-  measured at tt only, and the other corners' model figures moved by no
-  more than tt's did (datasheet, section 7).
+  measured at tt only. Over the five corners, with the fitted top slope
+  below, the model's rise error moved by 0.06 to 0.39 points and its
+  overshoot by 0 to -0.60 points (-0.55 and -0.60 at the ss corners),
+  against the second sign-off run (datasheet, section 7).
 - The switch table's top slope was taken from its last two points, which
   lie microvolts apart at the top, so a microvolt of error moved it by
   half. It is now fitted over the table's top 2 mV of gate voltage: 58.5
