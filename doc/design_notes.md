@@ -1278,7 +1278,7 @@ all.
   differs by at most 2.1 uA and the drain-conductance difference between
   the two anode levels by 74 nA. Each sweep takes about 20 s. The lag was
   measured at tt only. Over the five corners, with the fitted top slope
-  below, the model's rise error moved by 0.06 to 0.39 points and its
+  below, the model's rise error moved by 0.05 to 0.39 points and its
   overshoot by 0 to -0.60 points (-0.55 and -0.60 at the ss corners),
   against the second sign-off run (datasheet, section 7).
 - The switch table's top slope was taken from its last two points, which
