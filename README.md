@@ -66,9 +66,8 @@ gives every corner.
 One row misses its target: the supply step's at-once figure, an own row
 that stands in signoff/pending with three recorded attempts. The gates'
 swing is held within -3.3% of tt at the five corners (corner bench of the
-same run, extracted core), and
-the crossing of the laser current is centred. The other open items are
-listed in section 3.
+same run, extracted core), and the crossing of the laser current is
+centred. The other open items are listed in section 3.
 
 ## 1. Set-up and use
 
