@@ -27,7 +27,7 @@ the ATEST pin.
 The table below gives every row of the specification and the project's
 own rows, each at its worst corner, from the sign-off run that `.ci/run`
 makes (`signoff run signoff/sortail.toml`) on a clean clone of this
-release, 34 minutes on 8 cores. "Extracted" means that the
+release, 30 minutes on 8 cores. "Extracted" means that the
 core is simulated from its drawn layout with its extracted capacitance
 and the other blocks from their schematics. Only a last line of SIGNOFF
 PASS from `signoff` is signed off. The sortail datasheet (doc/datasheet.md)

@@ -18,7 +18,7 @@ estimated wire loads. "Schematic" means that every block is simulated from
 its schematic. "Model" means the Python model of section 7, whose
 parameters come from transistor runs at the same corner. The runs are those
 of `signoff run signoff/sortail.toml` made by `.ci/run` on a clean clone
-for this release, which took 34 minutes on 8 cores.
+for this release, which took 30 minutes on 8 cores.
 
 ## 1. Design
 

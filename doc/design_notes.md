@@ -1307,3 +1307,5 @@ added up to 158 minutes for trim, 25 for sense, 12 for model and 7 for
 drift, of 231 in all, and every figure other than the model's matched the
 earlier runs to four digits. Each trim run now spends about 60% of its
 time in the five search runs, whose transients follow the frames' edges.
+A last clean-clone run of the release's documents took 30 minutes, with
+the same figures.
