@@ -117,7 +117,8 @@ the transceiver's CML stage must drive.
 The characteristics are given at the five corners below. The laser is 20 ohm
 in parallel with 0.53 pF in series with 1.4 V, with its anode on the rail
 given, a 2 mA bias sink and a 0.1 pF pad on the cathode. The data source has
-60 ps edges behind 50 ohm.
+60 ps edges behind 50 ohm. VDD is held ideal at the macro's pins in every
+run.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors | Anode (V) |
 |---|---|---|---|---|---|
@@ -511,6 +512,11 @@ A part trimmed at the tester's 3.0 V anode keeps its current within the
 drift of section 6.1 at the application's anode, so the tester need not
 trim at the application's anode voltage.
 
+The off side returns to VDD, so the macro's VDD current steps by the
+modulation current at every bit. The transceiver must hold VDD at the pins
+with its own decoupling. With package inductance and too little decoupling,
+VDD rings with the data and the overshoot exceeds the specification's 8%.
+
 ## 11. Limitations
 
 The items below are listed in signoff/pending or are stretch targets.
@@ -527,7 +533,7 @@ The items below are listed in signoff/pending or are stretch targets.
 | Switch gates' high levels apart at ff, 85 C | 2.15 and 2.19 mV | 1 mV (design budget) | sense bench at two crossings, extracted core |
 | Swing reference's resistor area | about 8,900 um2 | none yet | netlist |
 | Laser-side current with IBIAS absent | about 30 mA at tt | none | DC operating point, schematic, design review |
-| Laser current at power-up with every bias at once | about three times its settled value (margins release) | none yet | runs of the design review |
+| Laser current at power-up with every bias at once | about three times its settled value from a 1 us ramp (margins release), and more from a faster ramp | none yet | runs of the design review |
 
 The lowest trimmed sample at ff, 85 C, 1.71 V meets the specification by
 0.4% (section 4). The predriver, level shifter, mirror and mux are still
